@@ -1,0 +1,3 @@
+* ------------------------------------------------------------------------------
+* empty_cells.spice       no leaf cells, for the behavioural cases
+* ------------------------------------------------------------------------------

@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# test_trip_search.py     known answers for the trip search
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from trip.waves import crossing
+from trip.search import SearchError, bisect, error_pct, larger_shift
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+UV_RATIO, OV_RATIO = 84 / 133, 76 / 133
+
+
+# ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+
+def test_bisect_finds_threshold():
+    found = bisect(lambda level: level > 0.95372, 0.93, 0.97, 0.0002)
+    assert abs(found.level - 0.95372) <= 0.0001
+    assert found.high - found.low <= 0.0002
+
+
+def test_bisect_refuses_inverted_decisions():
+    with pytest.raises(SearchError, match="low end"):
+        bisect(lambda level: level < 0.95, 0.93, 0.97, 0.0002)
+
+
+def test_bisect_refuses_trip_outside_bracket():
+    with pytest.raises(SearchError, match="high end"):
+        bisect(lambda level: level > 0.98, 0.93, 0.97, 0.0002)
+    with pytest.raises(SearchError, match="low end"):
+        bisect(lambda level: level > 0.92, 0.93, 0.97, 0.0002)
+
+
+def test_larger_shift_in_both_orders():
+    assert larger_shift(1.2, -3.4) == -3.4
+    assert larger_shift(-3.4, 1.2) == -3.4
+    assert larger_shift(2.5, 0.7) == 2.5
+    assert larger_shift(0.7, 2.5) == 2.5
+
+
+def test_error_pct_sign_and_scale():
+    assert error_pct(0.969, 0.95) == pytest.approx(2.0)
+    assert error_pct(1.029, 1.05) == pytest.approx(-2.0)
+
+
+def test_crossing_direction_and_place():
+    time = np.linspace(0, 10e-9, 101)
+    wave = np.where(time < 5e-9, 1.8 * time / 5e-9, 1.8 - 1.8 * (time - 5e-9) / 5e-9)
+    assert crossing(time, wave, 0.9, 0, falling=False) == pytest.approx(2.5e-9)
+    assert crossing(time, wave, 0.9, 0, falling=True) == pytest.approx(7.5e-9)
+    assert crossing(time, wave, 0.9, 8e-9, falling=True) is None
+
+
+# ------------------------------------------------------------------------------
+# Whole search on the behavioural monitor
+# ------------------------------------------------------------------------------
+
+def run_search(tmp_path, monitor, netlist=CASES / "empty_cells.spice", environment=None):
+    settings = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env |= settings if environment is None else environment
+    done = subprocess.run([sys.executable, "-m", "trip", "--monitor", str(monitor), "--header",
+                           str(CASES / "typical_header.spice"), "--netlist", str(netlist), "--folder", str(tmp_path)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done, figures
+
+
+def with_settings(tmp_path, offset, supply_gain):
+    text = (CASES / "offset_monitor.spice").read_text()
+    text = text.replace(".param offset=3m supply_gain=0.04", f".param offset={offset} supply_gain={supply_gain}")
+    path = tmp_path / "monitor.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("offset", [0.003, -0.003])
+def test_known_offset_in_both_polarities(tmp_path, offset):
+    gain = 0.04 if offset > 0 else -0.04
+    done, figures = run_search(tmp_path, with_settings(tmp_path, offset, gain))
+    assert done.returncode == 0, done.stderr
+    assert figures["uv_trip_v"] == pytest.approx((0.6 + offset) / UV_RATIO, abs=0.0002)
+    assert figures["ov_trip_v"] == pytest.approx((0.6 + offset) / OV_RATIO, abs=0.0002)
+    assert figures["uv_error_pct"] == pytest.approx(100 * ((0.6 + offset) / UV_RATIO - 0.95) / 0.95, abs=0.03)
+
+    # supply term: gain x 50 mV above vdd on the rising edge only
+    input_shift = 1000 * gain * 0.05
+    assert figures["uv_supply_shift_mv"] == pytest.approx(input_shift / UV_RATIO, abs=0.3)
+    assert figures["ov_supply_shift_mv"] == pytest.approx(input_shift / OV_RATIO, abs=0.3)
+    assert abs(figures["uv_shift_falling_mv"]) < 0.3
+    assert figures["wave_low_v"] == pytest.approx(1.75)
+
+
+def test_missing_waveform_fails(tmp_path):
+    text = (CASES / "offset_monitor.spice").read_text().replace("uv_outp", "uv_out_p")
+    path = tmp_path / "monitor.spice"
+    path.write_text(text)
+    done, figures = run_search(tmp_path, path)
+    assert done.returncode != 0
+    assert "uv_outp" in done.stderr
+    assert not any(name.endswith(("_trip_v", "_pct", "_mv")) for name in figures)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "cells.spice"
+    garbled.write_text("xgarbled a b nosuchcell\n.subckt broken a\n")
+    done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", netlist=garbled)
+    assert done.returncode != 0
+    assert "trip search failed" in done.stderr
+    assert not figures
+
+
+def test_undecided_flag_fails(tmp_path):
+    text = (CASES / "offset_monitor.spice").read_text()
+    text = text.replace("bflag_uv above_uv vss   v = v(vdd) * 0.5 * (1 + tanh(v(uv_diff) / 1u))",
+                        "bflag_uv above_uv vss   v = v(vdd) * 0.5")
+    path = tmp_path / "monitor.spice"
+    path.write_text(text)
+    done, figures = run_search(tmp_path, path)
+    assert done.returncode != 0
+    assert "neither 0 nor 1" in done.stderr
+    assert not figures
+
+
+def test_missing_corner_setting_fails(tmp_path):
+    done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment={"SIGNOFF_VDD": "1.8"})
+    assert done.returncode != 0
+    assert "SIGNOFF_VREF" in done.stderr
+    assert not figures

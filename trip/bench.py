@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------------------
+# bench.py            trip points and supply shifts of one sample
+# ------------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .search import SearchError, bisect, error_pct, larger_shift
+from .session import Session, SimulationError
+from .waves import crossing
+
+# ------------------------------------------------------------------------------
+# Search settings
+# ------------------------------------------------------------------------------
+
+UV_RATIO = 84 / 133             # uv_tap / rail
+OV_RATIO = 76 / 133             # ov_tap / rail
+UV_NOMINAL = 0.95               # V, rail
+OV_NOMINAL = 1.05
+BRACKET = 0.020                 # V, rail, either side of the ratio's trip point
+WAVE_BRACKET = 0.008            # V, rail, either side of the quiet trip point
+RESOLUTION = 0.0002             # V, rail
+CYCLES = 3                      # 1 + 5 tau / T, tau of the slow ladder mode
+WAVE_STEP = 0.1                 # V, supply square wave
+WAVE_EDGE = 1e-9                # s
+SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
+CLOCK_DELAY = 10e-9             # s, first rising edge starts here
+CLOCK_EDGE = 1e-9
+TIMING_OVERDRIVE = 0.001        # V, rail, above the quiet trip point
+LOGIC_BAND = 0.25               # a flag within 25% of vdd from either rail is a valid level
+
+DECK = """\
+trip search of the window monitor
+.include "{header}"
+.include "{netlist}"
+.include "{monitor}"
+
+vsupply   vdd_base  0         dc {{vdd}}
+vwave     vdd       vdd_base  pulse(0 0 0 1n 1n 99n 200n)
+vrail     rail      0         dc {{vrail}}
+vrefsrc   vref_src  0         dc {{vref}}
+rref      vref_src  vref      1k
+vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
+rclk      clk_src   clk_in    1k
+
+xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
+cuv       above_uv   0  5f
+cov       above_ov   0  5f
+clogic    clk_logic  0  5f
+
+.save v(above_uv) v(above_ov) v(vdd) v(clk_in) v(xmon.clk_n)
+.save v(xmon.uv_outp) v(xmon.uv_outn) v(xmon.ov_outp) v(xmon.ov_outn)
+.end
+"""
+
+
+@dataclasses.dataclass
+class Side:
+    name: str
+    ratio: float
+    nominal: float
+
+    @property
+    def flag(self):
+        return f"v(above_{self.name})"
+
+    @property
+    def outputs(self):
+        return f"v(xmon.{self.name}_outp)", f"v(xmon.{self.name}_outn)"
+
+
+SIDES = (Side("uv", UV_RATIO, UV_NOMINAL), Side("ov", OV_RATIO, OV_NOMINAL))
+
+
+@dataclasses.dataclass
+class Conditions:
+    vdd: float
+    vref: float
+    fclk: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(*(float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREF", "FCLK")))
+        except KeyError as missing:
+            raise SimulationError(f"the environment lacks {missing.args[0]}") from None
+        except ValueError as garbled:
+            raise SimulationError(f"a corner setting is not a number: {garbled}") from None
+
+    @property
+    def period(self):
+        return 1.0 / self.fclk
+
+    @property
+    def wave_low(self):
+        return min(max(self.vdd - WAVE_STEP / 2, SUPPLY_LOW), SUPPLY_HIGH - WAVE_STEP)
+
+    def clock_edge(self, cycle):
+        """50% point of the rising edge that starts cycle (0, 1, ...) at the source."""
+        return CLOCK_DELAY + CLOCK_EDGE / 2 + cycle * self.period
+
+
+class Monitor:
+    """The monitor in one ngspice instance, stepped through rail levels."""
+
+    def __init__(self, session, conditions):
+        self.session, self.conditions = session, conditions
+        self.edge_delay = None
+        self.quiet()
+
+    def quiet(self):
+        self.session.command(f"alter vsupply dc = {self.conditions.vdd}")
+        self.session.command("alter @vwave[pulse] = [ 0 0 0 1n 1n 99n 200n ]")
+        self.wave = None
+
+    def square_wave(self, rising, edge_delay):
+        """Supply wave whose edge midpoints sit edge_delay after each rising clock edge.
+
+        rising names the edge that the last decision sees. Edges alternate
+        from cycle to cycle, so the first one matches it for an odd count.
+        """
+        first_rising = rising if CYCLES % 2 else not rising
+        first, second = (0.0, WAVE_STEP) if first_rising else (WAVE_STEP, 0.0)
+        start = self.conditions.clock_edge(0) + edge_delay - WAVE_EDGE / 2
+        period = 2 * self.conditions.period
+        width = self.conditions.period - WAVE_EDGE
+        self.session.command(f"alter vsupply dc = {self.conditions.wave_low}")
+        self.session.command(f"alter @vwave[pulse] = [ {first} {second} {start} {WAVE_EDGE} {WAVE_EDGE} {width} {period} ]")
+        self.wave, self.edge_delay = ("rising" if rising else "falling"), edge_delay
+
+    def run(self, rail):
+        self.session.command(f"alter vrail dc = {rail}")
+        self.session.command(f"tran 0.1n {CYCLES * self.conditions.period + CLOCK_DELAY - 1e-9}")
+        return self.session.vector("time")
+
+    def last_decision(self, side, time):
+        """Delays of the tail and of the decision after the last clock edge's 50% point."""
+        edge = self.conditions.clock_edge(CYCLES - 1)
+        supply = self.session.vector("v(vdd)")
+        half = 0.5 * supply[np.searchsorted(time, edge)]
+        tail = crossing(time, self.session.vector("v(xmon.clk_n)"), half, edge - 1e-9, falling=True)
+        decided = [crossing(time, self.session.vector(name), half, edge, falling=True) for name in side.outputs]
+        decided = [moment for moment in decided if moment is not None]
+        if tail is None or not decided:
+            raise SearchError(f"{side.name}: no tail switching or no decision after the clock edge at {edge * 1e9:.1f} ns")
+        return tail - edge, min(decided) - edge
+
+    def decide(self, side, rail):
+        time = self.run(rail)
+        flag, supply = self.session.vector(side.flag)[-1], self.session.vector("v(vdd)")[-1]
+        if self.wave is not None:
+            _, decision = self.last_decision(side, time)
+            if decision < self.edge_delay:
+                raise SearchError(f"{side.name}: the decision ended {decision * 1e9:.2f} ns after the clock, "
+                                  f"before the supply edge at {self.edge_delay * 1e9:.2f} ns")
+        if flag > (1 - LOGIC_BAND) * supply:
+            return True
+        if flag < LOGIC_BAND * supply:
+            return False
+        raise SearchError(f"above_{side.name} is {flag:.3f} V at rail {rail:.6f} V, neither 0 nor 1")
+
+
+def search_sample(monitor):
+    """Quiet trip points, decision timing, and both wave phases for each side.
+
+    Returns the figure lines; nothing is printed until every search is done.
+    """
+    conditions, lines = monitor.conditions, []
+    out = lines.append
+    out(f"wave_low_v = {conditions.wave_low:.4f}")
+    out(f"wave_high_v = {conditions.wave_low + WAVE_STEP:.4f}")
+    for side in SIDES:
+        centre = conditions.vref / side.ratio
+        monitor.quiet()
+        quiet = bisect(lambda rail: monitor.decide(side, rail), centre - BRACKET, centre + BRACKET, RESOLUTION)
+        monitor.run(quiet.level + TIMING_OVERDRIVE)
+        tail, decision = monitor.last_decision(side, monitor.session.vector("time"))
+        edge_delay = 0.5 * (tail + decision)
+        shifts = {}
+        for rising in (True, False):
+            monitor.square_wave(rising, edge_delay)
+            trip = bisect(lambda rail: monitor.decide(side, rail),
+                          quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
+            shifts[monitor.wave] = 1000.0 * (trip.level - quiet.level)
+        monitor.quiet()
+        out(f"{side.name}_trip_v = {quiet.level:.6f}")
+        out(f"{side.name}_error_pct = {error_pct(quiet.level, side.nominal):.4f}")
+        out(f"{side.name}_tail_ns = {tail * 1e9:.3f}")
+        out(f"{side.name}_decision_ns = {decision * 1e9:.3f}")
+        out(f"{side.name}_edge_ns = {edge_delay * 1e9:.3f}")
+        out(f"{side.name}_shift_rising_mv = {shifts['rising']:.3f}")
+        out(f"{side.name}_shift_falling_mv = {shifts['falling']:.3f}")
+        out(f"{side.name}_supply_shift_mv = {larger_shift(shifts['rising'], shifts['falling']):.3f}")
+    return lines
+
+
+def write_deck(folder, header, netlist, monitor, conditions):
+    for path in (header, netlist, monitor):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing input file {path}")
+    deck = Path(folder) / "trip.sp"
+    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                                monitor=Path(monitor).resolve(), delay=CLOCK_DELAY, edge=CLOCK_EDGE))
+    return deck
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m trip")
+    parser.add_argument("--monitor", default="analog/monitor.spice")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    try:
+        if not args.header or not args.netlist:
+            raise SimulationError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        conditions = Conditions.from_environment()
+        deck = write_deck(args.folder, args.header, args.netlist, args.monitor, conditions)
+        with open(Path(args.folder) / "ngspice.log", "w") as log:
+            session = Session(log)
+            session.load(deck)
+            lines = search_sample(Monitor(session, conditions))
+    except (SimulationError, SearchError) as failure:
+        print(f"trip search failed: {failure}", file=sys.stderr)
+        return 1
+    print("\n".join(lines + [f"cpu_s = {time.process_time() - started:.1f}"]))
+    return 0
