@@ -9,12 +9,15 @@
 * ------------------------------------------------------------------------------
 
 * clocked tail
+* Kept weak on purpose. A stronger tail pushes the pair into strong inversion
+* at the fast corner, where the integration then outruns the latch stage.
 xtail1      common   clk_n    vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.15 w=4    as=1.16   ad=1.16   ps=8.58   pd=8.58
++ l=0.15 w=0.5  as=0.145  ad=0.145  ps=1.58   pd=1.58   $ near minimum, see above
 
-* input pair, ABBA with dummies, wells on the common source
-* L = 0.15 um is forced by headroom at ss, 1.62 V and -40 C. Each finger is
-* its own instance so that it draws its own mismatch.
+* input pair, ABBA with dummies, n-well on the common source
+* L = 0.15 um is forced by headroom at ss, 1.62 V and -40 C, and W = 52 um a
+* side by matching. Each 13 um finger is its own instance, so that it draws
+* its own mismatch.
 xinp1       int_p    inp      common   common   sky130_fd_pr__pfet_01v8
 + l=0.15 w=13   as=1.885  ad=1.885  ps=13.29  pd=13.29
 xinn1       int_n    inn      common   common   sky130_fd_pr__pfet_01v8
@@ -34,9 +37,9 @@ xinp4       int_p    inp      common   common   sky130_fd_pr__pfet_01v8
 
 * integration node reset
 xreset_p    int_p    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
-+ l=0.15 w=0.42 as=0.122  ad=0.122  ps=1.42   pd=1.42
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, least charge injection
 xreset_n    int_n    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
-+ l=0.15 w=0.42 as=0.122  ad=0.122  ps=1.42   pd=1.42
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, least charge injection
 
 * ------------------------------------------------------------------------------
 * Latch stage
@@ -44,36 +47,47 @@ xreset_n    int_n    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
 
 * clocked tail
 xtail2      latch    clk      vss      vss      sky130_fd_pr__nfet_01v8
-+ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, the feet limit the current
+
+* feet driven by the integration nodes
+* Neither output can be pulled down before its integration node passes the
+* NMOS threshold, so the latch cannot regenerate ahead of the integration.
+xfoot_p     foot_p   int_p    latch    vss      sky130_fd_pr__nfet_01v8
++ l=0.3  w=5    as=1.45   ad=1.45   ps=10.58  pd=10.58  $ sets the latch offset, 2.7 mV sigma
+xfoot_n     foot_n   int_n    latch    vss      sky130_fd_pr__nfet_01v8
++ l=0.3  w=5    as=1.45   ad=1.45   ps=10.58  pd=10.58  $ sets the latch offset, 2.7 mV sigma
 
 * cross-coupled inverters
-xlatch_np   outp     outn     latch    vss      sky130_fd_pr__nfet_01v8
-+ l=0.3  w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58
-xlatch_nn   outn     outp     latch    vss      sky130_fd_pr__nfet_01v8
-+ l=0.3  w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58
+xlatch_np   outp     outn     foot_p   vss      sky130_fd_pr__nfet_01v8
++ l=0.3  w=0.5  as=0.145  ad=0.145  ps=1.58   pd=1.58   $ small, follows both gains
+xlatch_nn   outn     outp     foot_n   vss      sky130_fd_pr__nfet_01v8
++ l=0.3  w=0.5  as=0.145  ad=0.145  ps=1.58   pd=1.58   $ small, follows both gains
 xlatch_pp   outp     outn     vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58
++ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58   $ short, holds the losing output up
 xlatch_pn   outn     outp     vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58
++ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58   $ short, holds the losing output up
 
-* pull-ups driven by the integration nodes
+* output reset, driven by the integration nodes
 xpull_p     outp     int_p    vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.15 w=2    as=0.58   ad=0.58   ps=4.58   pd=4.58
++ l=1    w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, only holds the reset level
 xpull_n     outn     int_n    vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.15 w=2    as=0.58   ad=0.58   ps=4.58   pd=4.58
++ l=1    w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, only holds the reset level
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, 1 fF per 10 um of route
 * ------------------------------------------------------------------------------
 
-cwire_int_p int_p    vss      3f
-cwire_int_n int_n    vss      3f
-cwire_outp  outp     vss      2f
-cwire_outn  outn     vss      2f
-cwire_latch latch    vss      1f
+cwire_int_p  int_p   vss      3f       $ pair drains to latch stage, 30 um
+cwire_int_n  int_n   vss      3f       $ pair drains to latch stage, 30 um
+cwire_common common  vss      2f       $ pair sources and tail, 20 um
+cwire_latch  latch   vss      0.5f     $ 5 um
+cwire_foot_p foot_p  vss      0.5f     $ 5 um
+cwire_foot_n foot_n  vss      0.5f     $ 5 um
+cwire_outp   outp    vss      1f       $ cross-couple route, 10 um
+cwire_outn   outn    vss      1f       $ cross-couple route, 10 um
 
-* The pair's n-well rides on the common source, so its junction to the
-* substrate (about 300 um2 and 70 um of edge) loads this node too.
-cwire_common common  vss      35f
+* n-well of the pair on the common source
+* About 200 um2 of well at 0.12 fF/um2 to the substrate.
+cwell_common common  vss      24f
 
 .ends comparator

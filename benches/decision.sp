@@ -1,89 +1,106 @@
-decision: comparator decision time at 1 mV overdrive
+decision: comparator decision time and polarity at 1 mV overdrive
 * ------------------------------------------------------------------------------
-* decision.sp         comparator decision time at 1 mV overdrive
+* decision.sp         comparator decision time and polarity
 * ------------------------------------------------------------------------------
 
-* The whole monitor is simulated, so the clock buffer carries both comparators
-* and the filter, each comparator carries its latch, and each input sees the
-* ladder or its replica. The rail is set so that one tap sits exactly 1 mV
-* above or below the reference, and the third decision is read.
+* Each input is fed from its own ideal source through 135 kohm and 0.12 pF,
+* the ladder's slow mode (59.8 units) and its hold capacitor, so the kickback
+* on both inputs stays common mode, as it does with the replica ladder.
 
-.include ../analog/monitor.spice
-
-.param vdd=1.8 vref=0.6 fclk=10e6
-.param overdrive=1m side=1 sign=1
+.param overdrive = 1m
+.csparam supply = {vdd}
+.csparam stop = {20n + 3.5 / fclk + 5n}
 
 * ------------------------------------------------------------------------------
-* Sources
+* Supply and clock
 * ------------------------------------------------------------------------------
-vsupply   vdd       0        {vdd}
-vrail     rail      0        {(vref + sign * overdrive) * 133 / (side * 84 + (1 - side) * 76)}
-vrefsrc   vref_src  0        {vref}
-rref      vref_src  vref     1k
-vclk      clk_src   0        pulse(0 {vdd} 20n 1n 1n {0.5 / fclk - 1n} {1 / fclk})
-rclk      clk_src   clk_in   1k
+
+vsupply   vdd       0         {vdd}
+vclk      clk_src   0         pulse(0 {vdd} 20n 1n 1n {0.5 / fclk - 1n} {1 / fclk})
+rclk      clk_src   clk_in    1k
 
 * ------------------------------------------------------------------------------
-* Monitor and loads
+* Clock buffer, loaded as in the monitor
 * ------------------------------------------------------------------------------
-xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
-cuv       above_uv   0  5f
-cov       above_ov   0  5f
-clogic    clk_logic  0  5f
+
+xclock    clk_in    clk       clk_n     clk_logic  vdd  0   clock_buffer
+cw_clk    clk       0         10f       $ buffer to both comparators, about 100 um
+cw_clk_n  clk_n     0         10f       $ buffer to both comparators, about 100 um
+clogic    clk_logic 0         5f        $ filter clock input
 
 * ------------------------------------------------------------------------------
-* Four decisions, UV and OV comparator at both signs
+* Input networks
 * ------------------------------------------------------------------------------
-* A decision counts only if the output on the side of the larger input falls
-* below half supply and the other output stays above it until the clock falls.
+
+vtap      tap_src   0         {vref + overdrive / 2}
+xrtap     tap_src   inp       0         sky130_fd_pr__res_high_po w=1 l=414
+xctap     inp       0         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+cw_inp    inp       0         10f       $ ladder to comparator, about 100 um
+
+vref      ref_src   0         {vref - overdrive / 2}
+xrref     ref_src   inn       0         sky130_fd_pr__res_high_po w=1 l=414
+xcref     inn       0         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+cw_inn    inn       0         10f       $ matched to inp
+
+* ------------------------------------------------------------------------------
+* Comparator under test and its latch
+* ------------------------------------------------------------------------------
+
+xdut      inp       inn       clk       clk_n      outp   outn   vdd  0   comparator
+cw_outp   outp      0         2f        $ comparator to latch, about 20 um
+cw_outn   outn      0         2f        $ comparator to latch, about 20 um
+xlatch    outn      outp      q         q_n        vdd    0      sr_latch
+cq        q         0         5f        $ one standard-cell input
+
+* ------------------------------------------------------------------------------
+* Second comparator on the same clocks
+* ------------------------------------------------------------------------------
+
+vother    other_ref 0         {vref}
+xother    other_ref other_ref clk       clk_n      other_p other_n vdd 0 comparator
+
+* ------------------------------------------------------------------------------
+* Both signs, fourth rising edge
+* ------------------------------------------------------------------------------
+
+* The measure runs on the output that must fall, so a wrong decision leaves it
+* unmeasured and voids the run. The window closes at the falling clock edge.
 .control
-save vdd clk_in xmon.uv_outp xmon.uv_outn xmon.ov_outp xmon.ov_outn
-set worst = 0
-set wrong = 0
-foreach side 1 0
-  foreach sign 1 -1
-    alterparam side = $side
-    alterparam sign = $sign
-    reset
-    tran 20p 280n
-    let half = v(vdd)[0] / 2
-    if $side = 1
-      let outp = v(xmon.uv_outp)
-      let outn = v(xmon.uv_outn)
-    else
-      let outp = v(xmon.ov_outp)
-      let outn = v(xmon.ov_outn)
-    end
-    if $sign > 0
-      let winner = outn
-      let loser = outp
-    else
-      let winner = outp
-      let loser = outn
-    end
-    meas tran edge when v(clk_in)=$&half rise=3
-    meas tran stop when v(clk_in)=$&half fall=3
-    meas tran winner_low min winner from=$&edge to=$&stop
-    meas tran loser_low min loser from=$&edge to=$&stop
-    if (winner_low < half) & (loser_low > half)
-      meas tran crossing when winner=$&half fall=1 from=$&edge
-      let case_ns = (crossing - edge) * 1e9
-      echo "decision side=$side sign=$sign: $&case_ns ns"
-      if case_ns > $worst
-        set worst = "$&case_ns"
-      end
-    else
-      echo "decision side=$side sign=$sign: wrong or no decision"
-      set wrong = 1
-    end
-    destroy all
-  end
+save clk_in outp outn
+let half = supply / 2
+
+alterparam overdrive = 1m
+reset
+tran 20p $&stop
+meas tran edge_pos  when v(clk_in)=$&half rise=4
+meas tran close_pos when v(clk_in)=$&half fall=4
+meas tran fall_pos  when v(outn)=$&half fall=1 from=$&edge_pos to=$&close_pos
+meas tran low_pos   min v(outp) from=$&edge_pos to=$&close_pos
+set time_pos = "$&fall_pos"
+set edge_pos = "$&edge_pos"
+set low_pos = "$&low_pos"
+
+alterparam overdrive = -1m
+reset
+tran 20p $&stop
+meas tran edge_neg  when v(clk_in)=$&half rise=4
+meas tran close_neg when v(clk_in)=$&half fall=4
+meas tran fall_neg  when v(outp)=$&half fall=1 from=$&edge_neg to=$&close_neg
+meas tran low_neg   min v(outn) from=$&edge_neg to=$&close_neg
+
+let time_pos = $time_pos - $edge_pos
+let time_neg = fall_neg - edge_neg
+let time_ns = time_pos * 1e9
+if time_neg > time_pos
+  let time_ns = time_neg * 1e9
 end
-if $wrong = 0
-  echo "time_ns = $worst"
-else
-  echo "time_ns = failed"
+let low_pos = $low_pos
+let loser_low_frac = low_pos / supply
+if low_neg < low_pos
+  let loser_low_frac = low_neg / supply
 end
+print time_ns
+print loser_low_frac
 .endc
 
 .end

@@ -137,3 +137,20 @@ def test_missing_corner_setting_fails(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_VREF" in done.stderr
     assert not figures
+
+
+def test_garbled_edge_fractions_fail(tmp_path):
+    settings = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6", "TRIP_EDGE_FRACTIONS": "0.2 half"}
+    done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment=settings)
+    assert done.returncode != 0
+    assert "TRIP_EDGE_FRACTIONS" in done.stderr
+    assert not figures
+
+
+def test_edge_sweep_reports_every_position(tmp_path):
+    settings = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6", "TRIP_EDGE_FRACTIONS": "0.2 0.6"}
+    done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment=settings)
+    assert done.returncode == 0, done.stderr
+    for tag in ("at20", "at60"):
+        assert figures[f"ov_shift_rising_{tag}_mv"] == pytest.approx(2.0 / OV_RATIO, abs=0.3)
+    assert figures["ov_edge_at60_ns"] > figures["ov_edge_at20_ns"]

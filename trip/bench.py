@@ -33,6 +33,7 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 CLOCK_DELAY = 10e-9             # s, first rising edge starts here
 CLOCK_EDGE = 1e-9
 TIMING_OVERDRIVE = 0.001        # V, rail, above the quiet trip point
+EDGE_FRACTION = 0.5             # wave edge, from tail switching (0) to decision (1)
 LOGIC_BAND = 0.25               # a flag within 25% of vdd from either rail is a valid level
 
 DECK = """\
@@ -166,7 +167,24 @@ class Monitor:
         raise SearchError(f"above_{side.name} is {flag:.3f} V at rail {rail:.6f} V, neither 0 nor 1")
 
 
-def search_sample(monitor):
+def edge_fractions():
+    """Edge positions between tail switching (0) and decision (1) to search.
+
+    TRIP_EDGE_FRACTIONS overrides the default for a sweep outside CI.
+    """
+    text = os.environ.get("TRIP_EDGE_FRACTIONS", "").strip()
+    if not text:
+        return [EDGE_FRACTION]
+    try:
+        fractions = [float(word) for word in text.split()]
+    except ValueError:
+        raise SimulationError(f"TRIP_EDGE_FRACTIONS is not a list of numbers: {text!r}") from None
+    if not all(0.0 <= fraction < 1.0 for fraction in fractions):
+        raise SimulationError("each edge fraction must lie in [0, 1)")
+    return fractions
+
+
+def search_sample(monitor, fractions=(0.5,)):
     """Quiet trip points, decision timing, and both wave phases for each side.
 
     Returns the figure lines; nothing is printed until every search is done.
@@ -181,22 +199,24 @@ def search_sample(monitor):
         quiet = bisect(lambda rail: monitor.decide(side, rail), centre - BRACKET, centre + BRACKET, RESOLUTION)
         monitor.run(quiet.level + TIMING_OVERDRIVE)
         tail, decision = monitor.last_decision(side, monitor.session.vector("time"))
-        edge_delay = 0.5 * (tail + decision)
-        shifts = {}
-        for rising in (True, False):
-            monitor.square_wave(rising, edge_delay)
-            trip = bisect(lambda rail: monitor.decide(side, rail),
-                          quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
-            shifts[monitor.wave] = 1000.0 * (trip.level - quiet.level)
-        monitor.quiet()
         out(f"{side.name}_trip_v = {quiet.level:.6f}")
         out(f"{side.name}_error_pct = {error_pct(quiet.level, side.nominal):.4f}")
         out(f"{side.name}_tail_ns = {tail * 1e9:.3f}")
         out(f"{side.name}_decision_ns = {decision * 1e9:.3f}")
-        out(f"{side.name}_edge_ns = {edge_delay * 1e9:.3f}")
-        out(f"{side.name}_shift_rising_mv = {shifts['rising']:.3f}")
-        out(f"{side.name}_shift_falling_mv = {shifts['falling']:.3f}")
-        out(f"{side.name}_supply_shift_mv = {larger_shift(shifts['rising'], shifts['falling']):.3f}")
+        worst = {}
+        for fraction in fractions:
+            edge_delay = tail + fraction * (decision - tail)
+            tag = "" if len(fractions) == 1 else f"_at{round(100 * fraction):02d}"
+            out(f"{side.name}_edge{tag}_ns = {edge_delay * 1e9:.3f}")
+            for rising in (True, False):
+                monitor.square_wave(rising, edge_delay)
+                trip = bisect(lambda rail: monitor.decide(side, rail),
+                              quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
+                shift = 1000.0 * (trip.level - quiet.level)
+                out(f"{side.name}_shift_{monitor.wave}{tag}_mv = {shift:.3f}")
+                worst[monitor.wave] = larger_shift(worst.get(monitor.wave, shift), shift)
+        monitor.quiet()
+        out(f"{side.name}_supply_shift_mv = {larger_shift(worst['rising'], worst['falling']):.3f}")
     return lines
 
 
@@ -226,7 +246,7 @@ def main(argv=None):
         with open(Path(args.folder) / "ngspice.log", "w") as log:
             session = Session(log)
             session.load(deck)
-            lines = search_sample(Monitor(session, conditions))
+            lines = search_sample(Monitor(session, conditions), edge_fractions())
     except (SimulationError, SearchError) as failure:
         print(f"trip search failed: {failure}", file=sys.stderr)
         return 1
