@@ -76,9 +76,10 @@ meas tran edge_pos  when v(clk_in)=$&half rise=4
 meas tran close_pos when v(clk_in)=$&half fall=4
 meas tran fall_pos  when v(outn)=$&half fall=1 from=$&edge_pos to=$&close_pos
 meas tran low_pos   min v(outp) from=$&edge_pos to=$&close_pos
-set time_pos = "$&fall_pos"
+* vectors of this run are gone after the reset, so keep them as variables
+set fall_pos = "$&fall_pos"
 set edge_pos = "$&edge_pos"
-set low_pos = "$&low_pos"
+set low_pos  = "$&low_pos"
 
 alterparam overdrive = -1m
 reset
@@ -88,7 +89,7 @@ meas tran close_neg when v(clk_in)=$&half fall=4
 meas tran fall_neg  when v(outp)=$&half fall=1 from=$&edge_neg to=$&close_neg
 meas tran low_neg   min v(outn) from=$&edge_neg to=$&close_neg
 
-let time_pos = $time_pos - $edge_pos
+let time_pos = $fall_pos - $edge_pos
 let time_neg = fall_neg - edge_neg
 let time_ns = time_pos * 1e9
 if time_neg > time_pos
