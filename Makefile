@@ -5,7 +5,7 @@
 CONFIG  = signoff/samara_watch.toml
 PYTHON ?= python3
 
-.PHONY: all window deps netlists test signoff clean
+.PHONY: all window deps netlists test signoff edge-sweep clean
 
 all: window
 
@@ -41,6 +41,23 @@ signoff: rtl
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Worst supply-edge positions (writes trip/edge_positions.toml; make -j3)
+# ------------------------------------------------------------------------------
+
+EDGE_FRACTIONS = 0.1 0.3 0.5 0.7 0.9
+EDGE_SAMPLES   = 3
+EDGE_CORNERS   = tt slow fast
+
+edge-sweep: $(EDGE_CORNERS:%=build/edges/%.done)
+	$(PYTHON) -m trip.edges $(foreach corner,$(EDGE_CORNERS),$(corner)=build/edges/$(corner)/spec/trip)
+
+build/edges/%.done:
+	rm -rf build/edges/$*
+	TRIP_EDGE_FRACTIONS="$(EDGE_FRACTIONS)" signoff sim $(CONFIG) trip --corner $* \
+	    --samples $(EDGE_SAMPLES) --out build/edges/$*
+	touch $@
 
 clean:
 	rm -rf build

@@ -66,10 +66,11 @@ def test_crossing_direction_and_place():
 # ------------------------------------------------------------------------------
 
 def run_search(tmp_path, monitor, netlist=CASES / "empty_cells.spice", environment=None):
-    settings = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
+    settings = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env |= settings if environment is None else environment
-    done = subprocess.run([sys.executable, "-m", "trip", "--monitor", str(monitor), "--header",
+    done = subprocess.run([sys.executable, "-m", "trip", "--positions", str(CASES / "edge_positions.toml"),
+                           "--monitor", str(monitor), "--header",
                            str(CASES / "typical_header.spice"), "--netlist", str(netlist), "--folder", str(tmp_path)],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
@@ -153,4 +154,12 @@ def test_edge_sweep_reports_every_position(tmp_path):
     assert done.returncode == 0, done.stderr
     for tag in ("at20", "at60"):
         assert figures[f"ov_shift_rising_{tag}_mv"] == pytest.approx(2.0 / OV_RATIO, abs=0.3)
-    assert figures["ov_edge_at60_ns"] > figures["ov_edge_at20_ns"]
+    assert figures["ov_edge_rising_at60_ns"] > figures["ov_edge_rising_at20_ns"]
+
+
+def test_corner_without_edge_positions_fails(tmp_path):
+    settings = {"SIGNOFF_CORNER": "cold", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
+    done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment=settings)
+    assert done.returncode != 0
+    assert "no edge positions for corner 'cold'" in done.stderr
+    assert not figures

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import edges
 from .search import SearchError, bisect, error_pct, larger_shift
 from .session import Session, SimulationError
 from .waves import crossing
@@ -33,7 +34,6 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 CLOCK_DELAY = 10e-9             # s, first rising edge starts here
 CLOCK_EDGE = 1e-9
 TIMING_OVERDRIVE = 0.001        # V, rail, above the quiet trip point
-EDGE_FRACTION = 0.5             # wave edge, from tail switching (0) to decision (1)
 LOGIC_BAND = 0.25               # a flag within 25% of vdd from either rail is a valid level
 
 DECK = """\
@@ -167,27 +167,37 @@ class Monitor:
         raise SearchError(f"above_{side.name} is {flag:.3f} V at rail {rail:.6f} V, neither 0 nor 1")
 
 
-def edge_fractions():
-    """Edge positions between tail switching (0) and decision (1) to search.
+def edge_plan(corner, path=edges.POSITIONS):
+    """Edge positions to search, by side and wave: {side: {wave: [fraction, ...]}}.
 
-    TRIP_EDGE_FRACTIONS overrides the default for a sweep outside CI.
+    CI reads the worst position of each side and edge direction at the corner
+    from the positions file, trip/edge_positions.toml. TRIP_EDGE_FRACTIONS sweeps the given
+    positions for both directions instead, for make edge-sweep.
     """
     text = os.environ.get("TRIP_EDGE_FRACTIONS", "").strip()
     if not text:
-        return [EDGE_FRACTION]
+        if not corner:
+            raise SimulationError("the environment lacks SIGNOFF_CORNER")
+        try:
+            table = edges.positions(corner, path)
+        except edges.EdgeError as failure:
+            raise SimulationError(str(failure)) from None
+        return {side: {wave: [fraction] for wave, fraction in waves.items()} for side, waves in table.items()}
     try:
         fractions = [float(word) for word in text.split()]
     except ValueError:
         raise SimulationError(f"TRIP_EDGE_FRACTIONS is not a list of numbers: {text!r}") from None
     if not all(0.0 <= fraction < 1.0 for fraction in fractions):
         raise SimulationError("each edge fraction must lie in [0, 1)")
-    return fractions
+    return {side.name: {wave: list(fractions) for wave in ("rising", "falling")} for side in SIDES}
 
 
-def search_sample(monitor, fractions=(0.5,)):
+def search_sample(monitor, plan, sweep=False):
     """Quiet trip points, decision timing, and both wave phases for each side.
 
-    Returns the figure lines; nothing is printed until every search is done.
+    plan gives the edge positions of each side and wave (edge_plan). A sweep
+    tags every figure with its position. Returns the figure lines; nothing
+    is printed until every search is done.
     """
     conditions, lines = monitor.conditions, []
     out = lines.append
@@ -204,17 +214,18 @@ def search_sample(monitor, fractions=(0.5,)):
         out(f"{side.name}_tail_ns = {tail * 1e9:.3f}")
         out(f"{side.name}_decision_ns = {decision * 1e9:.3f}")
         worst = {}
-        for fraction in fractions:
-            edge_delay = tail + fraction * (decision - tail)
-            tag = "" if len(fractions) == 1 else f"_at{round(100 * fraction):02d}"
-            out(f"{side.name}_edge{tag}_ns = {edge_delay * 1e9:.3f}")
-            for rising in (True, False):
+        for rising in (True, False):
+            wave = "rising" if rising else "falling"
+            for fraction in plan[side.name][wave]:
+                edge_delay = tail + fraction * (decision - tail)
+                tag = f"_at{round(100 * fraction):02d}" if sweep else ""
+                out(f"{side.name}_edge_{wave}{tag}_ns = {edge_delay * 1e9:.3f}")
                 monitor.square_wave(rising, edge_delay)
                 trip = bisect(lambda rail: monitor.decide(side, rail),
                               quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
                 shift = 1000.0 * (trip.level - quiet.level)
-                out(f"{side.name}_shift_{monitor.wave}{tag}_mv = {shift:.3f}")
-                worst[monitor.wave] = larger_shift(worst.get(monitor.wave, shift), shift)
+                out(f"{side.name}_shift_{wave}{tag}_mv = {shift:.3f}")
+                worst[wave] = larger_shift(worst.get(wave, shift), shift)
         monitor.quiet()
         out(f"{side.name}_supply_shift_mv = {larger_shift(worst['rising'], worst['falling']):.3f}")
     return lines
@@ -236,17 +247,20 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--positions", default=str(edges.POSITIONS), help="worst edge positions by corner")
     args = parser.parse_args(argv)
     started = time.process_time()
     try:
         if not args.header or not args.netlist:
             raise SimulationError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
         conditions = Conditions.from_environment()
+        sweep = bool(os.environ.get("TRIP_EDGE_FRACTIONS", "").strip())
+        plan = edge_plan(os.environ.get("SIGNOFF_CORNER", ""), args.positions)
         deck = write_deck(args.folder, args.header, args.netlist, args.monitor, conditions)
         with open(Path(args.folder) / "ngspice.log", "w") as log:
             session = Session(log)
             session.load(deck)
-            lines = search_sample(Monitor(session, conditions), edge_fractions())
+            lines = search_sample(Monitor(session, conditions), plan, sweep)
     except (SimulationError, SearchError) as failure:
         print(f"trip search failed: {failure}", file=sys.stderr)
         return 1
