@@ -49,6 +49,19 @@ would have given the later samples different code from the earlier ones, so
 that run was stopped and repeated. Sweeps and trials now run in a copy of
 the tree outside the project.
 
+1.6 The edge refusal fired on the bracket ends
+----------------------------------------------
+The first edge sweep (``make -j3 edge-sweep``, schematic) failed at tt and
+slow at 90% of the interval from tail switching to decision: ``uv: the
+decision ended 1.90 ns after the clock, before the supply edge at 1.93
+ns``. The search refused the wave run whenever any simulated rail level
+decided before the edge's midpoint, and the bracket ends, 8 mV from the
+trip point, decide faster than the 1 mV overdrive at which the interval is
+measured. Those levels decide the same way with or without the edge, so
+the refusal now applies to the last step of the search, within 0.2 mV of
+the trip point, where the decision is slowest
+(``trip.bench.check_edge_inside``, with its own test).
+
 2. Comparator
 =============
 
@@ -114,3 +127,14 @@ the analog current limit at the present resistance), or time-interleaved
 decisions of the two comparators. The trip rows themselves are measured
 with both comparators clocked on the shared ladder, so the effect is inside
 their figures.
+
+The nominal trip points at slow were measured as the second review asked,
+with both comparators clocked on the shared ladder
+(``TRIP_EDGE_FRACTIONS=0.5 signoff sim signoff/samara_watch.toml trip
+--corner slow --samples 0``, schematic): UV trip 0.9482 V (-0.19%), OV
+trip 1.0509 V (+0.08%), CPU 125 s. The same search on a copy of the monitor
+with the other comparator's clock tied low gives 0.94977 V (-0.02%) and
+1.0498 V (-0.02%). The other comparator moves the UV trip by -1.6 mV and
+the OV trip by +1.1 mV at the rail, both outward, so the window widens as
+the case predicted; both figures stay well inside the 2.5% limit, and the
+trip rows carry the effect at every corner and sample.

@@ -63,11 +63,13 @@ The thirteen findings are listed in the order of the review.
        direction only, and its edge came after a fast decision.
      - medium
      - Wave low level min(max(vdd - 0.05, 1.62), 1.88) V; both phases
-       searched; edge midpoint halfway between tail switching and decision,
-       both measured at the corner; the search fails on a decision that ends
-       before the edge.
+       searched; edge midpoints at the worst of five positions from tail
+       switching to decision (10 % to 90 %), swept per corner and read from
+       ``trip/edge_positions.toml``; the search fails on a decision that
+       ends before the edge.
      - ``trip`` prints the wave levels, both shifts and the edge time; the
-       refusal is in ``trip.bench.Monitor.decide``.
+       refusal is ``trip.bench.check_edge_inside``, applied at the last
+       step of each wave search.
      - RESULT_WAVE
    * - 6
      - Twenty samples understate sigma.

@@ -13,6 +13,7 @@ import pytest
 
 from trip.waves import crossing
 from trip.search import SearchError, bisect, error_pct, larger_shift
+from trip.bench import check_edge_inside
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -46,6 +47,12 @@ def test_larger_shift_in_both_orders():
     assert larger_shift(-3.4, 1.2) == -3.4
     assert larger_shift(2.5, 0.7) == 2.5
     assert larger_shift(0.7, 2.5) == 2.5
+
+
+def test_edge_after_decision_is_refused():
+    check_edge_inside("uv", 4.6e-9, 4.3e-9)
+    with pytest.raises(SearchError, match="before the supply edge at 4.60 ns"):
+        check_edge_inside("uv", 4.3e-9, 4.6e-9)
 
 
 def test_error_pct_sign_and_scale():

@@ -119,6 +119,7 @@ class Monitor:
         self.session.command(f"alter vsupply dc = {self.conditions.vdd}")
         self.session.command("alter @vwave[pulse] = [ 0 0 0 1n 1n 99n 200n ]")
         self.wave = None
+        self.wave_decision = None
 
     def square_wave(self, rising, edge_delay):
         """Supply wave whose edge midpoints sit edge_delay after each rising clock edge.
@@ -156,15 +157,19 @@ class Monitor:
         time = self.run(rail)
         flag, supply = self.session.vector(side.flag)[-1], self.session.vector("v(vdd)")[-1]
         if self.wave is not None:
-            _, decision = self.last_decision(side, time)
-            if decision < self.edge_delay:
-                raise SearchError(f"{side.name}: the decision ended {decision * 1e9:.2f} ns after the clock, "
-                                  f"before the supply edge at {self.edge_delay * 1e9:.2f} ns")
+            self.wave_decision = self.last_decision(side, time)[1]
         if flag > (1 - LOGIC_BAND) * supply:
             return True
         if flag < LOGIC_BAND * supply:
             return False
         raise SearchError(f"above_{side.name} is {flag:.3f} V at rail {rail:.6f} V, neither 0 nor 1")
+
+
+def check_edge_inside(name, decision, edge_delay):
+    """Refuse a supply edge whose midpoint comes after the decision it should disturb."""
+    if decision < edge_delay:
+        raise SearchError(f"{name}: the decision at the trip point ended {decision * 1e9:.2f} ns after the clock, "
+                          f"before the supply edge at {edge_delay * 1e9:.2f} ns")
 
 
 def edge_plan(corner, path=edges.POSITIONS):
@@ -223,6 +228,10 @@ def search_sample(monitor, plan, sweep=False):
                 monitor.square_wave(rising, edge_delay)
                 trip = bisect(lambda rail: monitor.decide(side, rail),
                               quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
+                # The last step lies within RESOLUTION of the trip point, where the
+                # decision is slowest; the bracket ends decide faster and may end
+                # before a late edge without bearing on the trip point.
+                check_edge_inside(side.name, monitor.wave_decision, edge_delay)
                 shift = 1000.0 * (trip.level - quiet.level)
                 out(f"{side.name}_shift_{wave}{tag}_mv = {shift:.3f}")
                 worst[wave] = larger_shift(worst.get(wave, shift), shift)
