@@ -56,7 +56,8 @@ edge-sweep: $(EDGE_CORNERS:%=build/edges/%.done)
 build/edges/%.done:
 	rm -rf build/edges/$*
 	TRIP_EDGE_FRACTIONS="$(EDGE_FRACTIONS)" signoff sim $(CONFIG) trip --corner $* \
-	    --samples $(EDGE_SAMPLES) --out build/edges/$*
+	    --samples $(EDGE_SAMPLES) --out build/edges/$* \
+	    || echo "edge-sweep: signoff sim at $* ended nonzero (a row unmet on few samples, or a failure); trip.edges fails on any missing figure"
 	touch $@
 
 clean:

@@ -58,9 +58,19 @@ ns``. The search refused the wave run whenever any simulated rail level
 decided before the edge's midpoint, and the bracket ends, 8 mV from the
 trip point, decide faster than the 1 mV overdrive at which the interval is
 measured. Those levels decide the same way with or without the edge, so
-the refusal now applies to the last step of the search, within 0.2 mV of
-the trip point, where the decision is slowest
+the refusal now applies to the slowest decision of the wave search, the
+step nearest the trip point and a lower bound of its decision time
 (``trip.bench.check_edge_inside``, with its own test).
+
+The second sweep then failed at slow on the falling wave: ``uv: the
+decision at the trip point ended 3.66 ns after the clock, before the
+supply edge at 4.30 ns``. The edge positions were fractions of the quiet
+decision at vdd = 1.62 V, but the falling wave holds the supply at 1.72 V
+until its edge, and the comparator decides about 1 ns sooner there. The
+search now measures the tail and decision delays for each wave on the
+wave's first level, at the same 1 mV overdrive, and places that wave's
+edges within them (``uv_decision_falling_ns`` and the like in the
+``trip`` output).
 
 2. Comparator
 =============

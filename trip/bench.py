@@ -115,11 +115,18 @@ class Monitor:
         self.edge_delay = None
         self.quiet()
 
-    def quiet(self):
-        self.session.command(f"alter vsupply dc = {self.conditions.vdd}")
+    def quiet(self, supply=None):
+        """Steady supply: the corner's vdd, or the given level."""
+        self.session.command(f"alter vsupply dc = {self.conditions.vdd if supply is None else supply}")
         self.session.command("alter @vwave[pulse] = [ 0 0 0 1n 1n 99n 200n ]")
         self.wave = None
         self.wave_decision = None
+
+    def timing(self, side, rail, supply=None):
+        """Tail and decision delays at one rail level on a steady supply."""
+        self.quiet(supply)
+        self.run(rail)
+        return self.last_decision(side, self.session.vector("time"))
 
     def square_wave(self, rising, edge_delay):
         """Supply wave whose edge midpoints sit edge_delay after each rising clock edge.
@@ -135,6 +142,7 @@ class Monitor:
         self.session.command(f"alter vsupply dc = {self.conditions.wave_low}")
         self.session.command(f"alter @vwave[pulse] = [ {first} {second} {start} {WAVE_EDGE} {WAVE_EDGE} {width} {period} ]")
         self.wave, self.edge_delay = ("rising" if rising else "falling"), edge_delay
+        self.wave_decision = None
 
     def run(self, rail):
         self.session.command(f"alter vrail dc = {rail}")
@@ -157,7 +165,8 @@ class Monitor:
         time = self.run(rail)
         flag, supply = self.session.vector(side.flag)[-1], self.session.vector("v(vdd)")[-1]
         if self.wave is not None:
-            self.wave_decision = self.last_decision(side, time)[1]
+            decision = self.last_decision(side, time)[1]
+            self.wave_decision = decision if self.wave_decision is None else max(self.wave_decision, decision)
         if flag > (1 - LOGIC_BAND) * supply:
             return True
         if flag < LOGIC_BAND * supply:
@@ -212,8 +221,7 @@ def search_sample(monitor, plan, sweep=False):
         centre = conditions.vref / side.ratio
         monitor.quiet()
         quiet = bisect(lambda rail: monitor.decide(side, rail), centre - BRACKET, centre + BRACKET, RESOLUTION)
-        monitor.run(quiet.level + TIMING_OVERDRIVE)
-        tail, decision = monitor.last_decision(side, monitor.session.vector("time"))
+        tail, decision = monitor.timing(side, quiet.level + TIMING_OVERDRIVE)
         out(f"{side.name}_trip_v = {quiet.level:.6f}")
         out(f"{side.name}_error_pct = {error_pct(quiet.level, side.nominal):.4f}")
         out(f"{side.name}_tail_ns = {tail * 1e9:.3f}")
@@ -221,16 +229,24 @@ def search_sample(monitor, plan, sweep=False):
         worst = {}
         for rising in (True, False):
             wave = "rising" if rising else "falling"
+            # The edge is placed within the decision as it runs before the edge,
+            # on the wave's first level: at slow the falling wave starts 0.1 V
+            # above vdd and decides faster than the quiet supply does.
+            before = conditions.wave_low + (0.0 if rising else WAVE_STEP)
+            wave_tail, wave_decision = monitor.timing(side, quiet.level + TIMING_OVERDRIVE, before)
+            out(f"{side.name}_tail_{wave}_ns = {wave_tail * 1e9:.3f}")
+            out(f"{side.name}_decision_{wave}_ns = {wave_decision * 1e9:.3f}")
             for fraction in plan[side.name][wave]:
-                edge_delay = tail + fraction * (decision - tail)
+                edge_delay = wave_tail + fraction * (wave_decision - wave_tail)
                 tag = f"_at{round(100 * fraction):02d}" if sweep else ""
                 out(f"{side.name}_edge_{wave}{tag}_ns = {edge_delay * 1e9:.3f}")
                 monitor.square_wave(rising, edge_delay)
                 trip = bisect(lambda rail: monitor.decide(side, rail),
                               quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
-                # The last step lies within RESOLUTION of the trip point, where the
-                # decision is slowest; the bracket ends decide faster and may end
-                # before a late edge without bearing on the trip point.
+                # The slowest decision of the search is the one nearest the trip
+                # point and a lower bound of its decision time; the bracket ends
+                # decide faster and may end before a late edge without bearing on
+                # the trip point.
                 check_edge_inside(side.name, monitor.wave_decision, edge_delay)
                 shift = 1000.0 * (trip.level - quiet.level)
                 out(f"{side.name}_shift_{wave}{tag}_mv = {shift:.3f}")
