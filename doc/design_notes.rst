@@ -148,3 +148,50 @@ with the other comparator's clock tied low gives 0.94977 V (-0.02%) and
 the OV trip by +1.1 mV at the rail, both outward, so the window widens as
 the case predicted; both figures stay well inside the 2.5% limit, and the
 trip rows carry the effect at every corner and sample.
+
+3. Figures against the plan's budgets
+=====================================
+
+Figures of ``signoff run signoff/samara_watch.toml`` on commit 4bea57a,
+schematic. Those within 30% of the plan's budget are in the README's table
+only: tap time constant 26.3 ns at tt against 31 ns, analog current
+9.12 uA against 10.3 uA, deassert 5.30 cycles at slow against 5.75.
+
+3.1 Decision at slow 41% faster than budgeted
+---------------------------------------------
+The ``decision`` deck gives 4.60 ns at slow for 1 mV of overdrive, against
+the plan's 7.8 ns (0.8 ns clock buffer, 4.5 ns integration, 2.5 ns
+regeneration). The trip search at slow reads the tail switching 0.46 ns to
+0.60 ns after the clock (``uv_tail_ns``), so integration and regeneration
+together take about 4.1 ns where the plan had 7.0 ns. Cause: the plan sized
+the integration for 28 fF nodes that must swing most of the supply, while
+the latch stage here starts as soon as one integration node passes the
+threshold of its NMOS foot (note 2.1), and the integration nodes carry only
+the pair's drains, the feet's gates and 3 fF of wire. No change: the
+margin covers the crossings not yet run; the 5 ns stretch row is met with
+0.4 ns to spare.
+
+3.2 Trip sample CPU 35% above budget
+------------------------------------
+One trip sample takes 122 s of CPU on average at tt (20 samples, 114 s to
+137 s; ``cpu_s`` in the ``trip`` output) against the plan's 90 s. Cause: a
+sample is 62 transient runs of three cycles (for each side, 10 steps of the
+quiet search, 1 timing run, and 10 steps for each of the two wave phases,
+counting its own timing run), about 2.0 s each for the whole monitor with
+its 133 divider units, where the plan's figure allows 1.45 s. The wave
+phases' timing runs (note 1.6) add 4 of the 62. The whole run still takes
+179 CPU minutes and 30 minutes of wall time on 8 cores, against the
+plan's 170 and 30; no change.
+
+3.3 The fifth clock phase is not the worst for reassert
+-------------------------------------------------------
+The ``step`` bench's fifth phase, a rising edge 1 ns before the crossing
+of tap and reference found in a first run, gives the worst deassert (5.21
+cycles at tt against 5.11 for the four fixed phases) but a shorter
+reassert (8.28 against 9.11 cycles), at every corner. Likely cause, not
+checked by a separate run: the comparator integrates for about 2 ns after
+the edge while the tap still moves by about 0.6 mV/ns, so on the reassert
+ramps the edge 1 ns early already reads in-window and starts the count a
+cycle sooner than the fixed phases' worst. The row takes the worst of all
+five phases, so the reassert figure comes from the fixed phases; the fifth
+phase still does its job on deassert, the tighter of the two latencies.
