@@ -51,6 +51,15 @@ def test_missing_direction_fails():
         edges.read_sweep([text])
 
 
+def test_failed_sample_fails_the_sweep():
+    failed = "trip search failed: uv: no tail switching or no decision after the clock edge at 310.5 ns"
+    with pytest.raises(edges.EdgeError, match="no shifts for uv_rising"):
+        edges.read_sweep([full_sample({}), failed])
+    fewer = "\n".join(line for line in full_sample({}).splitlines() if "uv_shift_falling_at50" not in line)
+    with pytest.raises(edges.EdgeError, match="differ in their uv_falling positions"):
+        edges.read_sweep([full_sample({}), fewer])
+
+
 def test_positions_round_trip(tmp_path):
     worst = edges.worst_positions(edges.read_sweep([full_sample({("ov", "rising", 90): 4.0})]))
     path = tmp_path / "positions.toml"

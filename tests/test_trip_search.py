@@ -18,6 +18,7 @@ from trip.bench import check_edge_inside
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 UV_RATIO, OV_RATIO = 84 / 133, 76 / 133
+TYPICAL = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
 
 
 # ------------------------------------------------------------------------------
@@ -73,7 +74,7 @@ def test_crossing_direction_and_place():
 # ------------------------------------------------------------------------------
 
 def run_search(tmp_path, monitor, netlist=CASES / "empty_cells.spice", environment=None):
-    settings = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
+    settings = {**TYPICAL, "SIGNOFF_CORNER": "tt"}
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env |= settings if environment is None else environment
     done = subprocess.run([sys.executable, "-m", "trip", "--positions", str(CASES / "edge_positions.toml"),
@@ -148,7 +149,7 @@ def test_missing_corner_setting_fails(tmp_path):
 
 
 def test_garbled_edge_fractions_fail(tmp_path):
-    settings = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6", "TRIP_EDGE_FRACTIONS": "0.2 half"}
+    settings = {**TYPICAL, "TRIP_EDGE_FRACTIONS": "0.2 half"}
     done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment=settings)
     assert done.returncode != 0
     assert "TRIP_EDGE_FRACTIONS" in done.stderr
@@ -156,7 +157,7 @@ def test_garbled_edge_fractions_fail(tmp_path):
 
 
 def test_edge_sweep_reports_every_position(tmp_path):
-    settings = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6", "TRIP_EDGE_FRACTIONS": "0.2 0.6"}
+    settings = {**TYPICAL, "TRIP_EDGE_FRACTIONS": "0.2 0.6"}
     done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment=settings)
     assert done.returncode == 0, done.stderr
     for tag in ("at20", "at60"):
@@ -165,7 +166,7 @@ def test_edge_sweep_reports_every_position(tmp_path):
 
 
 def test_corner_without_edge_positions_fails(tmp_path):
-    settings = {"SIGNOFF_CORNER": "cold", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.6", "SIGNOFF_FCLK": "10e6"}
+    settings = {**TYPICAL, "SIGNOFF_CORNER": "cold"}
     done, figures = run_search(tmp_path, CASES / "offset_monitor.spice", environment=settings)
     assert done.returncode != 0
     assert "no edge positions for corner 'cold'" in done.stderr

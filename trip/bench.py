@@ -112,7 +112,6 @@ class Monitor:
 
     def __init__(self, session, conditions):
         self.session, self.conditions = session, conditions
-        self.edge_delay = None
         self.quiet()
 
     def quiet(self, supply=None):
@@ -141,7 +140,7 @@ class Monitor:
         width = self.conditions.period - WAVE_EDGE
         self.session.command(f"alter vsupply dc = {self.conditions.wave_low}")
         self.session.command(f"alter @vwave[pulse] = [ {first} {second} {start} {WAVE_EDGE} {WAVE_EDGE} {width} {period} ]")
-        self.wave, self.edge_delay = ("rising" if rising else "falling"), edge_delay
+        self.wave = "rising" if rising else "falling"
         self.wave_decision = None
 
     def run(self, rail):
@@ -181,14 +180,14 @@ def check_edge_inside(name, decision, edge_delay):
                           f"before the supply edge at {edge_delay * 1e9:.2f} ns")
 
 
-def edge_plan(corner, path=edges.POSITIONS):
+def edge_plan(corner, path=edges.POSITIONS, text=""):
     """Edge positions to search, by side and wave: {side: {wave: [fraction, ...]}}.
 
     CI reads the worst position of each side and edge direction at the corner
-    from the positions file, trip/edge_positions.toml. TRIP_EDGE_FRACTIONS sweeps the given
-    positions for both directions instead, for make edge-sweep.
+    from the positions file, trip/edge_positions.toml. A sweep (text, from
+    TRIP_EDGE_FRACTIONS, for make edge-sweep) searches the given positions
+    for both directions instead.
     """
-    text = os.environ.get("TRIP_EDGE_FRACTIONS", "").strip()
     if not text:
         if not corner:
             raise SimulationError("the environment lacks SIGNOFF_CORNER")
@@ -279,13 +278,13 @@ def main(argv=None):
         if not args.header or not args.netlist:
             raise SimulationError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
         conditions = Conditions.from_environment()
-        sweep = bool(os.environ.get("TRIP_EDGE_FRACTIONS", "").strip())
-        plan = edge_plan(os.environ.get("SIGNOFF_CORNER", ""), args.positions)
+        fractions = os.environ.get("TRIP_EDGE_FRACTIONS", "").strip()
+        plan = edge_plan(os.environ.get("SIGNOFF_CORNER", ""), args.positions, fractions)
         deck = write_deck(args.folder, args.header, args.netlist, args.monitor, conditions)
         with open(Path(args.folder) / "ngspice.log", "w") as log:
             session = Session(log)
             session.load(deck)
-            lines = search_sample(Monitor(session, conditions), plan, sweep)
+            lines = search_sample(Monitor(session, conditions), plan, sweep=bool(fractions))
     except (SimulationError, SearchError) as failure:
         print(f"trip search failed: {failure}", file=sys.stderr)
         return 1

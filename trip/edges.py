@@ -26,23 +26,41 @@ class EdgeError(RuntimeError):
     """A sweep log or the positions file is missing, incomplete or garbled."""
 
 
-def read_sweep(texts):
-    """Shifts by (side, wave) and fraction, over the run logs of one corner."""
-    sweep = {}
-    for text in texts:
-        for line in text.splitlines():
-            found = LINE.match(line.strip())
-            if not found:
-                continue
-            side, wave, percent, value = found.groups()
-            try:
-                shift = float(value)
-            except ValueError:
-                raise EdgeError(f"unreadable shift in line {line.strip()!r}") from None
-            sweep.setdefault((side, wave), {}).setdefault(int(percent) / 100, []).append(shift)
-    missing = [f"{side}_{wave}" for side in SIDES for wave in WAVES if (side, wave) not in sweep]
+def read_log(text):
+    """Shifts of one swept sample: {(side, wave): {fraction: mV}}."""
+    sample = {}
+    for line in text.splitlines():
+        found = LINE.match(line.strip())
+        if not found:
+            continue
+        side, wave, percent, value = found.groups()
+        try:
+            shift = float(value)
+        except ValueError:
+            raise EdgeError(f"unreadable shift in line {line.strip()!r}") from None
+        sample.setdefault((side, wave), {})[int(percent) / 100] = shift
+    missing = [f"{side}_{wave}" for side in SIDES for wave in WAVES if (side, wave) not in sample]
     if missing:
-        raise EdgeError(f"the sweep has no shifts for {', '.join(missing)}")
+        raise EdgeError(f"a run log of the sweep has no shifts for {', '.join(missing)}")
+    return sample
+
+
+def read_sweep(texts):
+    """Shifts by (side, wave) and fraction, over the run logs of one corner.
+
+    Every log must hold the same positions as the first, so that a sample
+    that failed cannot drop out of the pick unnoticed.
+    """
+    samples = [read_log(text) for text in texts]
+    if not samples:
+        raise EdgeError("the sweep has no run logs")
+    sweep = {}
+    for sample in samples:
+        for key, shifts in sample.items():
+            if shifts.keys() != samples[0][key].keys():
+                raise EdgeError(f"the run logs of the sweep differ in their {key[0]}_{key[1]} positions")
+            for fraction, shift in shifts.items():
+                sweep.setdefault(key, {}).setdefault(fraction, []).append(shift)
     return sweep
 
 
@@ -100,18 +118,20 @@ def main(argv=None):
     if not argv or not all("=" in word for word in argv):
         print("usage: python3 -m trip.edges CORNER=FOLDER [CORNER=FOLDER ...]", file=sys.stderr)
         return 2
-    corners = {}
+    corners, counts = {}, set()
     try:
         for word in argv:
             corner, folder = word.split("=", 1)
             logs = sorted(Path(folder).rglob("command.log"))
             if not logs:
                 raise EdgeError(f"no command.log under {folder}")
-            corners[corner] = worst_positions(read_sweep(log.read_text() for log in logs))
+            corners[corner] = worst_positions(read_sweep([log.read_text() for log in logs]))
+            counts.add(len(logs))
     except EdgeError as failure:
         print(f"edge positions failed: {failure}", file=sys.stderr)
         return 1
-    POSITIONS.write_text(render(corners, "make edge-sweep (TRIP_EDGE_FRACTIONS, 3 samples at each corner)"))
+    samples = " or ".join(str(count) for count in sorted(counts))
+    POSITIONS.write_text(render(corners, f"make edge-sweep (TRIP_EDGE_FRACTIONS, {samples} samples at each corner)"))
     print(POSITIONS.read_text())
     return 0
 
