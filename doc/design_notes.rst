@@ -72,6 +72,18 @@ wave's first level, at the same 1 mV overdrive, and places that wave's
 edges within them (``uv_decision_falling_ns`` and the like in the
 ``trip`` output).
 
+1.7 A three-sample sweep misses the trip-error row
+--------------------------------------------------
+The edge sweep runs the ``trip`` bench on 3 samples a corner, and
+``signoff sim`` then judged ov_trip_error on those 3 samples: -2.74 % at
+fast, -2.70 % at tt and -2.59 % at slow (mean -/+ 3 sigma), against 2.5 %.
+Cause: a sigma from three samples is a poor estimate, and one of the three
+(sample 3, about -1.0 % at every corner) sits far out. The full run with 20
+samples gives -1.61 % worst for OV and -1.87 % for UV (``signoff run``), so
+nothing was changed; the sweep's rule in the Makefile lets ``signoff sim``
+end nonzero and leaves the check of its figures to ``python3 -m trip.edges``,
+which fails when any sample's log lacks a position.
+
 2. Comparator
 =============
 
@@ -89,7 +101,10 @@ regenerate before the integration has built up its gain. The feet are an
 addition to the block table of the plan. A mismatch estimate of the new
 comparator gave an input-referred sigma of 3.46 mV at tt, 3.32 mV at slow
 and 3.82 mV at fast, of which the latch stage gives 0.72, 0.53 and 1.28 mV
-(separate per-device mismatch runs of the comparator, schematic).
+(mismatch runs of the comparator alone with one device group varied at a
+time, made while designing on copies of the decision deck that are not
+kept; schematic). The trip rows of ``signoff run`` are the figures that
+count: mean -/+ 3 sigma within -1.87 % to +1.57 % over the three corners.
 
 2.2 Kick of the input pair well above the plan
 ----------------------------------------------

@@ -33,14 +33,17 @@ The thirteen findings are listed in the order of the review.
      - high
      - Hold capacitors of 0.12 pF; the 63% point of the later tap is budgeted
        from the coupled mode with the real comparator loads.
-     - ``taps`` bench at every corner (row tap_time_constant).
+     - ``taps`` bench at every corner (row tap_time_constant); the crossing
+       of high passives with 125 C is not run yet (``crossings`` in
+       signoff/pending).
      - met: 26.3 ns at tt, 33.1 ns at slow, 21.3 ns at fast, against 50 ns
        (``signoff run``, schematic).
    * - 2
      - pfet_01v8 at L = 1 um has no headroom at ss, -40 C, 1.62 V.
      - high
      - Input pair at L = 0.15 um, 52 um per device.
-     - ``decision`` bench at slow (row decision_time).
+     - ``decision`` bench at slow (row decision_time); the slow-and-cold
+       crossing is not run yet (``crossings`` in signoff/pending).
      - met: 4.60 ns at slow, 2.03 ns at tt, against 10 ns and the 5 ns stretch
        (``signoff run``, schematic).
    * - 3
@@ -88,9 +91,14 @@ The thirteen findings are listed in the order of the review.
      - medium
      - Bracket of 20 mV, 0.2 mV resolution, three-cycle steps, faults on short
        benches.
-     - ``trip`` prints ``cpu_s`` for each sample.
+     - ``trip`` prints ``cpu_s`` for each sample; one nominal sample at slow
+       with three-cycle steps against a copy with four-cycle steps
+       (``signoff sim signoff/samara_watch.toml trip --corner slow
+       --samples 0``, schematic).
      - 122 s mean per sample at tt against 90 s in the plan (``signoff run``);
-       design notes 3.2.
+       design notes 3.2. Three and four cycles give the same trip points
+       (0.948203 V and 1.050859 V) and shifts (0.312 and -0.563 mV) at slow,
+       in 104 s against 140 s of CPU.
    * - 8
      - Four clock phases can miss the worst step latency.
      - medium

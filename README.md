@@ -28,9 +28,10 @@ SystemVerilog turns the two flags into PGOOD.
  clk_in --> clock_buffer --> clk, clk_n (comparators), clk_logic (deglitch)
 ```
 
-The unit resistor (u) is one res_high_po device of 1 um by 5.8 um, about
-2.26 kohm at typical, and each unit is its own instance so that it draws its
-own mismatch. The tap ratios are exact: 84/133 = 0.6/0.95 and
+The unit resistor (u) is one res_high_po device of 1 um by 5.8 um, and each
+unit is its own instance so that it draws its own mismatch. The `current`
+bench at tt draws 3.32 uA from the 1.00 V rail (schematic, `signoff run`),
+so a unit is about 2.26 kohm there and the ladder 301 kohm. The tap ratios are exact: 84/133 = 0.6/0.95 and
 76/133 = 0.6/1.05.
 
 ## 2 Pins
@@ -40,7 +41,7 @@ The deglitch filter is rtl/deglitch.sv.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rail | in | monitored 1.0 V rail, loaded by 300 kohm |
+| rail | in | monitored 1.0 V rail, loaded by the 133-unit ladder, about 300 kohm |
 | vref | in | 0.6 V reference, source impedance 1 kohm or less |
 | clk_in | in | 10 MHz sample clock, 0 V to vdd |
 | above_uv | out | 1 while the rail is above the UV trip point |
