@@ -49,6 +49,12 @@ xreset_n    int_n    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
 xtail2      latch    clk      vss      vss      sky130_fd_pr__nfet_01v8
 + l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, the feet limit the current
 
+* tail node held in reset
+* Without it the node floats once clk falls, and the feet's channel charge
+* pulls it and the winning output about 0.6 V below ground.
+xtail2_hold latch    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, only sinks the feet's charge
+
 * feet driven by the integration nodes
 * Neither output can be pulled down before its integration node passes the
 * NMOS threshold, so the latch cannot regenerate ahead of the integration.
@@ -67,27 +73,18 @@ xlatch_pp   outp     outn     vdd      vdd      sky130_fd_pr__pfet_01v8
 xlatch_pn   outn     outp     vdd      vdd      sky130_fd_pr__pfet_01v8
 + l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58   $ short, holds the losing output up
 
-* output reset, driven by the integration nodes
+* output reset on the clock
+* The winning output and both feet are lifted as soon as clk falls, before
+* the integration nodes fall and dump the feet's channel charge on them.
+xreset_outp outp     clk      vdd      vdd      sky130_fd_pr__pfet_01v8
++ l=0.15 w=0.84 as=0.2436 ad=0.2436 ps=2.26   pd=2.26   $ lifts outp within 1 ns at slow
+xreset_outn outn     clk      vdd      vdd      sky130_fd_pr__pfet_01v8
++ l=0.15 w=0.84 as=0.2436 ad=0.2436 ps=2.26   pd=2.26   $ lifts outn within 1 ns at slow
+
+* output hold, driven by the integration nodes
 xpull_p     outp     int_p    vdd      vdd      sky130_fd_pr__pfet_01v8
 + l=1    w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, only holds the reset level
 xpull_n     outn     int_n    vdd      vdd      sky130_fd_pr__pfet_01v8
 + l=1    w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, only holds the reset level
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads, 1 fF per 10 um of route
-* ------------------------------------------------------------------------------
-
-cwire_int_p  int_p   vss      3f       $ pair drains to latch stage, 30 um
-cwire_int_n  int_n   vss      3f       $ pair drains to latch stage, 30 um
-cwire_common common  vss      2f       $ pair sources and tail, 20 um
-cwire_latch  latch   vss      0.5f     $ 5 um
-cwire_foot_p foot_p  vss      0.5f     $ 5 um
-cwire_foot_n foot_n  vss      0.5f     $ 5 um
-cwire_outp   outp    vss      1f       $ cross-couple route, 10 um
-cwire_outn   outn    vss      1f       $ cross-couple route, 10 um
-
-* n-well of the pair on the common source
-* About 200 um2 of well at 0.12 fF/um2 to the substrate.
-cwell_common common  vss      24f
 
 .ends comparator

@@ -7,6 +7,11 @@ decision: comparator decision time and polarity at 1 mV overdrive
 * the ladder's slow mode (59.8 units) and its hold capacitor, so the kickback
 * on both inputs stays common mode, as it does with the replica ladder.
 
+* The clock buffer and latch are included here because the comparator is
+* signed off alone as well; where they are cells, signoff drops these copies.
+.include ../analog/clock_buffer.spice
+.include ../analog/sr_latch.spice
+
 .param overdrive = 1m
 .csparam supply = {vdd}
 .csparam stop = {20n + 3.5 / fclk + 5n}
@@ -65,8 +70,10 @@ xother    other_ref other_ref clk       clk_n      other_p other_n vdd 0 compara
 
 * The measure runs on the output that must fall, so a wrong decision leaves it
 * unmeasured and voids the run. The window closes at the falling clock edge.
+* The excursion window covers a whole cycle, from the third falling edge
+* through the decision to the reset that follows it.
 .control
-save clk_in outp outn
+save clk_in outp outn xdut.latch
 let half = supply / 2
 
 alterparam overdrive = 1m
@@ -74,22 +81,36 @@ reset
 tran 20p $&stop
 meas tran edge_pos  when v(clk_in)=$&half rise=4
 meas tran close_pos when v(clk_in)=$&half fall=4
+meas tran start_pos when v(clk_in)=$&half fall=3
 meas tran fall_pos  when v(outn)=$&half fall=1 from=$&edge_pos to=$&close_pos
 meas tran low_pos   min v(outp) from=$&edge_pos to=$&close_pos
+meas tran outp_low_pos   min v(outp)       from=$&start_pos
+meas tran outn_low_pos   min v(outn)       from=$&start_pos
+meas tran tail_low_pos   min v(xdut.latch) from=$&start_pos
+meas tran outp_high_pos  max v(outp)       from=$&start_pos
+meas tran outn_high_pos  max v(outn)       from=$&start_pos
+meas tran tail_high_pos  max v(xdut.latch) from=$&start_pos
 * vectors of this run are gone after the reset, so keep them as variables
-set fall_pos = "$&fall_pos"
-set edge_pos = "$&edge_pos"
+set time_pos = "$&fall_pos - $&edge_pos"
 set low_pos  = "$&low_pos"
+set extremes_pos = ( $&outp_low_pos $&outn_low_pos $&tail_low_pos $&outp_high_pos $&outn_high_pos $&tail_high_pos )
 
 alterparam overdrive = -1m
 reset
 tran 20p $&stop
 meas tran edge_neg  when v(clk_in)=$&half rise=4
 meas tran close_neg when v(clk_in)=$&half fall=4
+meas tran start_neg when v(clk_in)=$&half fall=3
 meas tran fall_neg  when v(outp)=$&half fall=1 from=$&edge_neg to=$&close_neg
 meas tran low_neg   min v(outn) from=$&edge_neg to=$&close_neg
+meas tran outp_low_neg   min v(outp)       from=$&start_neg
+meas tran outn_low_neg   min v(outn)       from=$&start_neg
+meas tran tail_low_neg   min v(xdut.latch) from=$&start_neg
+meas tran outp_high_neg  max v(outp)       from=$&start_neg
+meas tran outn_high_neg  max v(outn)       from=$&start_neg
+meas tran tail_high_neg  max v(xdut.latch) from=$&start_neg
 
-let time_pos = $fall_pos - $edge_pos
+let time_pos = $time_pos
 let time_neg = fall_neg - edge_neg
 let time_ns = time_pos * 1e9
 if time_neg > time_pos
@@ -100,8 +121,29 @@ let loser_low_frac = low_pos / supply
 if low_neg < low_pos
   let loser_low_frac = low_neg / supply
 end
+
+* lowest and highest level of outp, outn and the tail node over a whole cycle
+let lows  = vector(6)
+let highs = vector(6)
+let lows[0] = $extremes_pos[1]
+let lows[1] = $extremes_pos[2]
+let lows[2] = $extremes_pos[3]
+let highs[0] = $extremes_pos[4]
+let highs[1] = $extremes_pos[5]
+let highs[2] = $extremes_pos[6]
+let lows[3] = outp_low_neg
+let lows[4] = outn_low_neg
+let lows[5] = tail_low_neg
+let highs[3] = outp_high_neg
+let highs[4] = outn_high_neg
+let highs[5] = tail_high_neg
+let lowest_v = minimum(lows)
+let highest_over_vdd_v = maximum(highs) - supply
+
 print time_ns
 print loser_low_frac
+print lowest_v
+print highest_over_vdd_v
 .endc
 
 .end
