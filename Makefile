@@ -5,7 +5,7 @@
 CONFIG  = signoff/samara_watch.toml
 PYTHON ?= python3
 
-.PHONY: all window deps netlists test signoff edge-sweep clean
+.PHONY: all window deps netlists test signoff edge-sweep mismatch-200 clean
 
 all: window
 
@@ -59,6 +59,15 @@ build/edges/%.done:
 	    --samples $(EDGE_SAMPLES) --out build/edges/$* \
 	    || echo "edge-sweep: signoff sim at $* ended nonzero (a row unmet on few samples, or a failure); trip.edges fails on any missing figure"
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Trip bench on 200 mismatch samples at typical (background, about 4 CPU hours)
+# ------------------------------------------------------------------------------
+
+JOBS ?= 4
+
+mismatch-200: rtl
+	signoff sim $(CONFIG) trip --corner tt --samples 200 -j $(JOBS) --out build/mismatch-200
 
 clean:
 	rm -rf build

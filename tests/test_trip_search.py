@@ -12,8 +12,8 @@ import numpy as np
 import pytest
 
 from trip.waves import crossing
-from trip.search import SearchError, bisect, error_pct, larger_shift
-from trip.bench import check_edge_inside
+from trip.search import SearchError, bisect, bisect_near, error_pct, larger_shift
+from trip.bench import Run, check_edge_inside, timing_run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -41,6 +41,62 @@ def test_bisect_refuses_trip_outside_bracket():
         bisect(lambda level: level > 0.98, 0.93, 0.97, 0.0002)
     with pytest.raises(SearchError, match="low end"):
         bisect(lambda level: level > 0.92, 0.93, 0.97, 0.0002)
+
+
+class Counted:
+    """A comparator at a set threshold that counts its decisions."""
+
+    def __init__(self, threshold, inverted=False):
+        self.threshold, self.inverted, self.calls = threshold, inverted, 0
+
+    def __call__(self, level):
+        self.calls += 1
+        return (level < self.threshold) if self.inverted else (level > self.threshold)
+
+
+def test_bisect_near_inside_narrow_bracket():
+    decide = Counted(1.0503)
+    found = bisect_near(decide, 1.0500, 0.0015, 0.0002, 0.008)
+    assert abs(found.level - 1.0503) <= 0.0001
+    assert decide.calls == 4
+
+
+@pytest.mark.parametrize("threshold", [1.0550, 1.0450])
+def test_bisect_near_widens_on_either_side(threshold):
+    decide = Counted(threshold)
+    found = bisect_near(decide, 1.0500, 0.0015, 0.0002, 0.008)
+    assert abs(found.level - threshold) <= 0.0001
+    assert decide.calls > 6
+
+
+def test_bisect_near_trip_at_narrow_end_is_checked():
+    decide = Counted(1.04855)
+    found = bisect_near(decide, 1.0500, 0.0015, 0.0002, 0.008)
+    assert abs(found.level - 1.04855) <= 0.0001
+    assert decide.calls == 5
+
+
+def test_bisect_near_refuses_trip_beyond_fallback():
+    with pytest.raises(SearchError, match="high end"):
+        bisect_near(Counted(1.07), 1.05, 0.0015, 0.0002, 0.008)
+    with pytest.raises(SearchError, match="low end"):
+        bisect_near(Counted(1.03), 1.05, 0.0015, 0.0002, 0.008)
+
+
+@pytest.mark.parametrize("threshold", [1.0501, 1.0499])
+def test_bisect_near_refuses_inverted_decisions(threshold):
+    with pytest.raises(SearchError, match="end of the bracket"):
+        bisect_near(Counted(threshold, inverted=True), 1.05, 0.0015, 0.0002, 0.008)
+
+
+def test_timing_run_nearest_overdrive_in_both_orders():
+    near = Run(0.9512, True, 0.3e-9, 1.7e-9)
+    far = Run(0.9530, True, 0.3e-9, 1.5e-9)
+    below = Run(0.9500, False, 0.3e-9, 1.9e-9)
+    for runs in ([near, far, below], [below, far, near]):
+        assert timing_run(runs, 0.9502, 0.001) is near
+    with pytest.raises(SearchError, match="no run"):
+        timing_run([below], 0.9502, 0.001)
 
 
 def test_larger_shift_in_both_orders():

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import edges
-from .search import SearchError, bisect, error_pct, larger_shift
+from .search import SearchError, bisect_near, error_pct, larger_shift
 from .session import Session, SimulationError
 from .waves import crossing
 
@@ -24,8 +24,10 @@ UV_RATIO = 84 / 133             # uv_tap / rail
 OV_RATIO = 76 / 133             # ov_tap / rail
 UV_NOMINAL = 0.95               # V, rail
 OV_NOMINAL = 1.05
-BRACKET = 0.020                 # V, rail, either side of the ratio's trip point
-WAVE_BRACKET = 0.008            # V, rail, either side of the quiet trip point
+BRACKET = 0.0125                # V, rail, either side of the ratio's trip point
+FALLBACK = 0.020                # V, rail, for a sample whose trip point lies further out
+WAVE_BRACKET = 0.0015           # V, rail, either side of the quiet trip point
+WAVE_FALLBACK = 0.008           # V, rail, when the wave moves the trip point further
 RESOLUTION = 0.0002             # V, rail
 CYCLES = 3                      # 1 + 5 tau / T, tau of the slow ladder mode
 WAVE_STEP = 0.1                 # V, supply square wave
@@ -80,6 +82,22 @@ SIDES = (Side("uv", UV_RATIO, UV_NOMINAL), Side("ov", OV_RATIO, OV_NOMINAL))
 
 
 @dataclasses.dataclass
+class Run:
+    rail: float         # V
+    above: bool         # the flag read above the trip point
+    tail: float         # s, tail switching after the last clock edge
+    decision: float     # s, decision after the last clock edge
+
+
+def timing_run(runs, trip, overdrive):
+    """The run above the trip point whose rail lies nearest trip + overdrive."""
+    above = [run for run in runs if run.above and run.rail > trip]
+    if not above:
+        raise SearchError(f"no run of the search read above the trip point at {trip:.6f} V")
+    return min(above, key=lambda run: abs(run.rail - trip - overdrive))
+
+
+@dataclasses.dataclass
 class Conditions:
     vdd: float
     vref: float
@@ -120,6 +138,7 @@ class Monitor:
         self.session.command("alter @vwave[pulse] = [ 0 0 0 1n 1n 99n 200n ]")
         self.wave = None
         self.wave_decision = None
+        self.runs = []
 
     def timing(self, side, rail, supply=None):
         """Tail and decision delays at one rail level on a steady supply."""
@@ -163,14 +182,17 @@ class Monitor:
     def decide(self, side, rail):
         time = self.run(rail)
         flag, supply = self.session.vector(side.flag)[-1], self.session.vector("v(vdd)")[-1]
+        tail, decision = self.last_decision(side, time)
         if self.wave is not None:
-            decision = self.last_decision(side, time)[1]
             self.wave_decision = decision if self.wave_decision is None else max(self.wave_decision, decision)
         if flag > (1 - LOGIC_BAND) * supply:
-            return True
-        if flag < LOGIC_BAND * supply:
-            return False
-        raise SearchError(f"above_{side.name} is {flag:.3f} V at rail {rail:.6f} V, neither 0 nor 1")
+            above = True
+        elif flag < LOGIC_BAND * supply:
+            above = False
+        else:
+            raise SearchError(f"above_{side.name} is {flag:.3f} V at rail {rail:.6f} V, neither 0 nor 1")
+        self.runs.append(Run(rail, above, tail, decision))
+        return above
 
 
 def check_edge_inside(name, decision, edge_delay):
@@ -219,12 +241,13 @@ def search_sample(monitor, plan, sweep=False):
     for side in SIDES:
         centre = conditions.vref / side.ratio
         monitor.quiet()
-        quiet = bisect(lambda rail: monitor.decide(side, rail), centre - BRACKET, centre + BRACKET, RESOLUTION)
-        tail, decision = monitor.timing(side, quiet.level + TIMING_OVERDRIVE)
+        quiet = bisect_near(lambda rail: monitor.decide(side, rail), centre, BRACKET, RESOLUTION, FALLBACK)
+        timed = timing_run(monitor.runs, quiet.level, TIMING_OVERDRIVE)
         out(f"{side.name}_trip_v = {quiet.level:.6f}")
         out(f"{side.name}_error_pct = {error_pct(quiet.level, side.nominal):.4f}")
-        out(f"{side.name}_tail_ns = {tail * 1e9:.3f}")
-        out(f"{side.name}_decision_ns = {decision * 1e9:.3f}")
+        out(f"{side.name}_tail_ns = {timed.tail * 1e9:.3f}")
+        out(f"{side.name}_decision_ns = {timed.decision * 1e9:.3f}")
+        out(f"{side.name}_timing_overdrive_mv = {1000 * (timed.rail - quiet.level):.3f}")
         worst = {}
         for rising in (True, False):
             wave = "rising" if rising else "falling"
@@ -240,8 +263,8 @@ def search_sample(monitor, plan, sweep=False):
                 tag = f"_at{round(100 * fraction):02d}" if sweep else ""
                 out(f"{side.name}_edge_{wave}{tag}_ns = {edge_delay * 1e9:.3f}")
                 monitor.square_wave(rising, edge_delay)
-                trip = bisect(lambda rail: monitor.decide(side, rail),
-                              quiet.level - WAVE_BRACKET, quiet.level + WAVE_BRACKET, RESOLUTION)
+                trip = bisect_near(lambda rail: monitor.decide(side, rail),
+                                   quiet.level, WAVE_BRACKET, RESOLUTION, WAVE_FALLBACK)
                 # The slowest decision of the search is the one nearest the trip
                 # point and a lower bound of its decision time; the bracket ends
                 # decide faster and may end before a late edge without bearing on

@@ -41,6 +41,38 @@ def bisect(decide, low, high, resolution):
     return Trip(0.5 * (low + high), low, high, steps)
 
 
+def bisect_near(decide, centre, half_width, resolution, fallback):
+    """Trip level of decide(level) near centre, from a narrow bracket first.
+
+    The narrow bracket's ends are simulated only when the halving never moved
+    off them. If such an end reads the wrong side, the trip point lies outside
+    and the search is repeated by bisect() over centre -/+ fallback, which
+    checks both of its ends.
+    """
+    low, high = centre - half_width, centre + half_width
+    if not low < high or resolution <= 0 or fallback <= half_width:
+        raise SearchError(f"bad narrow bracket -/+{half_width} around {centre} (fallback {fallback})")
+    inner_low, inner_high, steps = low, high, 0
+    while inner_high - inner_low > resolution:
+        middle = 0.5 * (inner_low + inner_high)
+        if decide(middle):
+            inner_high = middle
+        else:
+            inner_low = middle
+        steps += 1
+    outside = False
+    if inner_low == low:
+        steps += 1
+        outside = decide(low)
+    if not outside and inner_high == high:
+        steps += 1
+        outside = not decide(high)
+    if outside:
+        wide = bisect(decide, centre - fallback, centre + fallback, resolution)
+        return Trip(wide.level, wide.low, wide.high, steps + wide.steps)
+    return Trip(0.5 * (inner_low + inner_high), inner_low, inner_high, steps)
+
+
 def larger_shift(first, second):
     """The shift of larger magnitude, with its sign; the first wins a tie."""
     return second if abs(second) > abs(first) else first
