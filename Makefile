@@ -10,6 +10,7 @@ PYTHON ?= python3
 all: window
 
 include rtl/Makefile.inc
+include crossings/Makefile.inc
 
 # ------------------------------------------------------------------------------
 # Main job: the whole monitor at typical, PGOOD against the rail

@@ -73,11 +73,12 @@ xother    other_ref other_ref clk       clk_n      other_p other_n vdd 0 compara
 * The excursion window covers a whole cycle, from the third falling edge
 * through the decision to the reset that follows it.
 .control
-save clk_in outp outn xdut.latch
 let half = supply / 2
 
+* reset drops the save list, so it follows every reset
 alterparam overdrive = 1m
 reset
+save clk_in outp outn xdut.latch
 tran 20p $&stop
 meas tran edge_pos  when v(clk_in)=$&half rise=4
 meas tran close_pos when v(clk_in)=$&half fall=4
@@ -97,6 +98,7 @@ set extremes_pos = ( $&outp_low_pos $&outn_low_pos $&tail_low_pos $&outp_high_po
 
 alterparam overdrive = -1m
 reset
+save clk_in outp outn xdut.latch
 tran 20p $&stop
 meas tran edge_neg  when v(clk_in)=$&half rise=4
 meas tran close_neg when v(clk_in)=$&half fall=4

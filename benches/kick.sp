@@ -51,8 +51,10 @@ print uv_residue_mv
 * vectors of this run are gone after the reset, so keep them as variables
 set uv_disturbance = ( $&vref_low_uv $&vref_high_uv $&rail_draw_uv $&rail_sink_uv )
 
+* reset drops the save list, so it is given again
 alterparam rail_level = 1.05
 reset
+save v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref) v(vref) i(vrail)
 tran 0.1n 912n
 let ov_gap = v(xmon.ov_tap) - v(xmon.ov_ref)
 meas tran ov_difference find ov_gap at=909.5n

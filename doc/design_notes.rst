@@ -164,6 +164,62 @@ the OV trip by +1.1 mV at the rail, both outward, so the window widens as
 the case predicted; both figures stay well inside the 2.5% limit, and the
 trip rows carry the effect at every corner and sample.
 
+2.4 Winning output driven below ground at the start of reset
+-------------------------------------------------------------
+When clk fell, the integration nodes discharged in about 0.5 ns, and the
+channel charge of the 5 um feet went to the latch-stage tail node and the
+foot nodes, which float once the tail is off. The winning output followed
+through its latch NMOS. Copies of the ``decision`` deck with outp, outn,
+the tail node and both feet saved over a whole cycle (nominal sample,
+schematic with wire loads) gave these lowest levels, with the decision time
+at +1 mV beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - outn, slow
+     - tail, slow
+     - feet, slow
+     - outn, fast
+     - decision, slow
+   * - first cut
+     - -0.64 V
+     - -0.65 V
+     - -0.65 V
+     - -0.54 V
+     - 4.59 ns
+   * - tail held by an NMOS on clk_n, 1 um
+     - -0.20 V
+     - -0.07 V
+     - -0.32 V
+     - -0.12 V
+     - 4.68 ns
+   * - outputs reset by PMOS on clk, 0.42 um, no tail hold
+     - -0.18 V
+     - -0.47 V
+     - -0.45 V
+     - 0.00 V
+     - 4.61 ns
+   * - both: tail hold 0.42 um, output reset 0.84 um (kept)
+     - -0.01 V
+     - -0.07 V
+     - -0.15 V
+     - 0.00 V
+     - 4.70 ns
+
+Holding the tail node alone only gives the source side of the feet a
+path. Their drain side still dumps its charge on the winning output and on
+the losing side's foot, which floats behind a latch NMOS that is off. The
+clocked output reset lifts both outputs as soon as clk falls, so both latch
+NMOS conduct and both feet sit near vdd minus a threshold when the
+integration nodes fall. The decision at slow is 0.1 ns (2%) longer, from
+the reset devices' drain capacitance on the outputs. The ``decision`` deck
+now prints the lowest level and the highest level above vdd of outp, outn
+and the tail node over a whole cycle, held by the own rows
+decision_low_excursion (at least -0.2 V) and decision_high_excursion (at
+most 0.2 V).
+
 3. Figures against the plan's budgets
 =====================================
 
@@ -210,3 +266,26 @@ ramps the edge 1 ns early already reads in-window and starts the count a
 cycle sooner than the fixed phases' worst. The row takes the worst of all
 five phases, so the reassert figure comes from the fixed phases; the fifth
 phase still does its job on deassert, the tighter of the two latencies.
+
+3.4 Trip sample made cheaper before extraction
+----------------------------------------------
+One nominal trip sample at tt took 118.8 s of CPU on the mended schematic
+(``signoff sim signoff/samara_watch.toml trip --corner tt --samples 0``,
+62 transients). Two cuts were tried on copies of the tree.
+
+A larger largest time step (0.25 ns and 0.5 ns in place of 0.1 ns) broke
+the search: the supply-wave search no longer found its trip point within
+-/+8 mV of the quiet one, so the integration of the kick and the supply
+edge is not trustworthy at those steps. It was not kept.
+
+The kept cut leaves the settling and the step size alone. The quiet
+timing is read from the search's own run nearest 1 mV above the trip point
+(``uv_timing_overdrive_mv`` gives its distance), in place of a run of its
+own, and both searches start from a narrow bracket (-/+12.5 mV quiet,
+-/+1.5 mV under the wave) whose ends are simulated only when the halving
+never left them. A trip point outside the narrow bracket repeats the search
+over the old bracket (-/+20 mV, -/+8 mV), which checks both ends, so an
+inverted comparator still fails the search (``trip.search.bisect_near``,
+with its own tests). A sample now takes 34 transients and 66.9 s, with the
+same trip points within the 0.2 mV resolution (UV 0.94873 V against
+0.94867 V, OV shift 0.28 mV against 0.31 mV).
