@@ -10,13 +10,14 @@ PYTHON ?= python3
 all: window
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 include crossings/Makefile.inc
 
 # ------------------------------------------------------------------------------
 # Main job: the whole monitor at typical, PGOOD against the rail
 # ------------------------------------------------------------------------------
 
-window: rtl
+window: rtl layout
 	signoff sim $(CONFIG) window --corner tt --out build/window
 	@grep "^walk:" build/window/spec/window/tt/run.log
 
@@ -34,14 +35,18 @@ netlists:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: deps rtl
+test: deps rtl layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) signoff
 
-signoff: rtl
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# Every configuration in signoff/, the whole monitor first
+signoff: rtl layout
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/comparator.toml || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Worst supply-edge positions (writes trip/edge_positions.toml; make -j3)
@@ -67,7 +72,7 @@ build/edges/%.done:
 
 JOBS ?= 4
 
-mismatch-200: rtl
+mismatch-200: rtl layout
 	signoff sim $(CONFIG) trip --corner tt --samples 200 -j $(JOBS) --out build/mismatch-200
 
 clean:
