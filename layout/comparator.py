@@ -147,9 +147,8 @@ FINGER  = 13.0
 DUMMY   = 1.0                       # dummy-row width
 GATES   = [-1.695, -0.675, -0.225, 0.225, 0.675, 1.695]
 STRIPS  = [-0.90, -0.45, 0.0, 0.45, 0.90]       # between the active gates
-ENDS    = [-1.92, -1.47, 1.47, 1.92]            # either side of the end dummies
 CORE    = 1.05                      # active diffusion half-width
-EDGE    = 2.07                      # pair diffusion half-width
+EDGE    = 2.07                      # dummy comb half-width
 MIDDLE  = 2.21                      # row 1 to row 2, room for four gate bars
 OUTER   = 0.825                     # row to dummy row, room for dummy-gate heads
 
@@ -172,7 +171,7 @@ def dummy_row(y, facing):
         rect("poly", gate - 0.075, min(bar, y - 0.13), gate + 0.075, max(bar, y + DUMMY + 0.13))
 
 
-def active_row(y, facing):
+def active_row(y):
     """ABBA or BAAB row between two poly dummies on field.
 
     The dummies are poly only. A dummy transistor is kept by the extraction
@@ -191,8 +190,8 @@ def active_row(y, facing):
 def pair():
     # rows
     dummy_row(dummy_high, +1)
-    active_row(row1, +1)
-    active_row(row2, -1)
+    active_row(row1)
+    active_row(row2)
     dummy_row(dummy_low, -1)
 
     # gate bars between the rows, inner pair (B of row 1, A of row 2) trapped
