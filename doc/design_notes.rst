@@ -289,3 +289,67 @@ inverted comparator still fails the search (``trip.search.bisect_near``,
 with its own tests). A sample now takes 34 transients and 66.9 s, with the
 same trip points within the 0.2 mV resolution (UV 0.94873 V against
 0.94867 V, OV shift 0.28 mV against 0.31 mV).
+
+4. Comparator layout
+====================
+
+The comparator is drawn by layout/comparator.py (``make layout``) and signed
+off alone by signoff/comparator.toml. The notes below come from
+``signoff run signoff/comparator.toml`` and ``signoff extract
+signoff/comparator.toml comparator`` while drawing.
+
+4.1 Built-in offset of the first drawing
+----------------------------------------
+The first drawing decided the -1 mV case of the ``decision`` deck the wrong
+way at slow (extracted). Its wiring coupled the two halves of the latch
+stage unequally: the outputs ran side by side with one of them next to
+common, and the int lines had different lengths. The outputs now cross at
+the centre, so each half of the latch stage is the mirror of the other, both
+int lines on met3 have the same length, common comes down on two mirrored
+met3 lines clear of the crossing, and the output tracks are 1.2 um apart.
+The couplings of the two halves match within about 0.06 fF.
+
+4.2 A dummy on an integration node doubled its junction
+-------------------------------------------------------
+With the end dummies sharing the outer drain strips, Magic counted each
+integration node's junction twice (33.3 um2 and 227 um against 19.6 um2 and
+133 um drawn). At slow the -1 mV case then decided the wrong way and the
+losing output dipped to 0.47 of vdd. The end dummies were moved to
+diffusion of their own on common, which cured it (and 4.3 later removed
+their diffusion altogether).
+
+4.3 Transistor dummies made every monitor run 40% slower
+--------------------------------------------------------
+The extraction keeps every fully shorted dummy as a transistor, and the
+first drawing had sixteen of them in each comparator (four end fingers of
+13 um and twelve of 1 um in the dummy rows). ngspice evaluates them at every
+time step like the 78 working devices of the monitor. One nominal trip
+sample at tt took 95.8 s of CPU with the extracted netlist as written and
+69.1 s with the sixteen lines taken out of a copy of it (``python3 -m trip``
+on the cell netlist of ``signoff sim``, same trip points), so the dummies
+alone would have put the whole CI run near 210 CPU minutes. The dummies are
+now poly only, on field at the finger pitch: one at each end of each row
+and a comb above and below the pair. ABBA over BAAB already gives each side
+two outer and two inner fingers, so the ends are balanced between the two
+sides. DRC, LVS and the decision row are unchanged by the change (6.14 ns
+at slow before and after).
+
+4.4 The extracted comparator decides 45% slower
+-----------------------------------------------
+The ``decision`` deck gives 2.47 ns at tt and 6.14 ns at slow on the
+extracted comparator against 1.71 ns and 4.08 ns on its schematic without
+wire loads (``signoff run signoff/comparator.toml``). Each integration node
+carries 17.9 fF of wiring in the extraction against the 3 fF estimated, from
+the met2 buses over the pair and the met3 line down to the latch stage, and
+common carries 76 fF with its well. The 10 ns row holds with 3.9 ns to
+spare; the 5 ns stretch row is missed at slow. Shorter integration nodes
+need the pair turned so that its drains face the latch stage, which was not
+done.
+
+4.5 Trip sample on the extracted comparator
+-------------------------------------------
+With the poly dummies, one nominal trip sample on the extracted comparator
+takes 75.9 s of CPU at tt and 73.1 s at slow (``cpu_s`` of ``signoff sim
+signoff/samara_watch.toml trip --corner tt --samples 0``, and the same at
+slow), against 66.9 s on the schematic. The nominal trip errors are UV
+-0.15% and OV -0.10% at tt, UV -0.22% and OV +0.07% at slow.
