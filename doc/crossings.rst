@@ -13,10 +13,10 @@ block (decision, taps, kick, current and window) is run once at each crossing,
 outside CI, and every figure it prints is recorded here with its limit, met or
 missed.
 
-All figures are schematic. The comparator is not drawn yet, and its estimated
-wire loads were removed from its schematic because the extraction will replace
-them, so the comparator is simulated with its junction areas but without route
-or well capacitance (section 5).
+The figures of sections 3 and 4 are from the drawn comparator, extracted
+(capacitance only), with the other blocks as schematics with their estimated
+wire loads. Section 5 keeps the first run, made before the comparator was
+drawn.
 
 1. Crossing corners
 ===================
@@ -38,10 +38,11 @@ ff_hot_passives_high       ff       1.98 V  125 C    high  high  passives agains
 
 The configuration crossings/crossings.toml lies outside signoff/, so CI never
 runs it. It includes the specification's locked limits, holds the four
-crossing corners, the same leaf blocks as signoff/samara_watch.toml and the
-five deck benches, and repeats the project's own rows of that file. The
-figures were made on commit 14ef06b in a copy of the tree with the following
-command (``make crossings`` from crossings/Makefile.inc).
+crossing corners, the same leaf blocks as signoff/samara_watch.toml (the
+comparator with its layout) and the five deck benches, and repeats the
+project's own rows of that file. The figures of sections 3 and 4 were made
+on commit 6333d82 in a copy of the tree with ``make crossings``, which runs
+the command below.
 
 .. code-block:: sh
 
@@ -49,13 +50,14 @@ command (``make crossings`` from crossings/Makefile.inc).
        --corner ff_hot_low_supply,ss_hot_high_supply,ss_cold_passives_low,ff_hot_passives_high \
        --out build/crossings -j 3
 
-The run took 210 s of wall time and 575 s of CPU time (user) on three cores.
-Each run's deck and log are left in build/crossings/spec, with the judged rows
-in spec/table.md and spec/values.csv. Note that ``--corner`` takes the place of
-each row's own corners, so the rows kept to tt in the specification
-(analog_current, window_function_typical) are judged at the crossings too. The
-analog current is stated at typical only, so at the crossings it is recorded
-and not held to its limit.
+The run took 266 s of wall time and 722 s of CPU time (user) on three cores,
+and ``make`` ends with an error because signoff sim exits nonzero on the
+missed rows below. Each run's deck and log are left in build/crossings/spec,
+with the judged rows in spec/table.md and spec/values.csv. Note that
+``--corner`` takes the place of each row's own corners, so the rows kept to
+tt in the specification (analog_current, window_function_typical) are judged
+at the crossings too. The analog current is stated at typical only, so at
+the crossings it is recorded and not held to its limit.
 
 3. Results
 ==========
@@ -66,21 +68,22 @@ and not held to its limit.
 The decision bench gives the comparator 1 mV of overdrive of either sign and
 prints the slower of the two decisions. Its figures are listed below.
 
-=========================  ==========  ==============  ==========  ==================
-Corner                     time_ns     loser_low_frac  lowest_v    highest_over_vdd_v
-=========================  ==========  ==============  ==========  ==================
-ff_hot_low_supply          1.649       0.708           -0.054      0.101
-ss_hot_high_supply         1.623       0.721           -0.050      0.118
-ss_cold_passives_low       4.388       0.766           -0.083      0.073
-ff_hot_passives_high       1.150       0.697           -0.056      0.120
-Limit                      10 (5)      0.5 min         -0.2 min    0.2 max
-Status                     met (met)   met             met         met
-=========================  ==========  ==============  ==========  ==================
+=========================  ================  ==============  ==========  ==================
+Corner                     time_ns           loser_low_frac  lowest_v    highest_over_vdd_v
+=========================  ================  ==============  ==========  ==================
+ff_hot_low_supply          2.392             0.662           -0.031      0.078
+ss_hot_high_supply         2.328             0.674           -0.029      0.088
+ss_cold_passives_low       6.685             0.662           -0.045      0.057
+ff_hot_passives_high       1.652             0.661           -0.032      0.090
+Limit                      10 (5)            0.5 min         -0.2 min    0.2 max
+Status                     met (5 missed)    met             met         met
+=========================  ================  ==============  ==========  ==================
 
 The decision time is held to the specification's 10 ns and to its 5 ns
-stretch row (in parentheses). The three other columns are the project's own
-rows: the losing output's lowest level over vdd, and the lowest and highest
-levels of outp, outn and the latch-stage tail over a whole cycle.
+stretch row (in parentheses), which is missed at ss_cold_passives_low, as it
+is at the slow corner (design notes 4.4). The three other columns are the
+project's own rows: the losing output's lowest level over vdd, and the lowest
+and highest levels of outp, outn and the latch-stage tail over a whole cycle.
 
 3.2 Tap time constant
 ---------------------
@@ -91,31 +94,33 @@ and prints the 63% time of each tap. Its figures are listed below.
 =========================  =========  =========  ==========  ======
 Corner                     uv_tau_ns  ov_tau_ns  tau_ns      Status
 =========================  =========  =========  ==========  ======
-ff_hot_low_supply          18.42      20.95      20.95       met
-ss_hot_high_supply         30.35      34.53      34.53       met
-ss_cold_passives_low       17.10      19.45      19.45       met
-ff_hot_passives_high       31.04      35.30      35.30       met
+ff_hot_low_supply          19.36      22.02      22.02       met
+ss_hot_high_supply         31.50      35.83      35.83       met
+ss_cold_passives_low       17.99      20.46      20.46       met
+ff_hot_passives_high       32.28      36.70      36.70       met
 Limit                                            50 max
 =========================  =========  =========  ==========  ======
 
-The budget of 43 ns for high passives at 125 C holds with 7.7 ns to spare.
+The budget of 43 ns for high passives at 125 C holds with 6.3 ns to spare.
 
-3.3 Kick residue
-----------------
+3.3 Kick residue and source disturbance
+---------------------------------------
 
-The kick bench prints tap minus reference 1 ns before the tenth decision, with
-the rail at each trip point. The limits are the project's own rows. The
-figures are listed below.
+The kick bench prints tap minus reference 1 ns before the tenth decision,
+with the rail at each trip point, and the peak-to-peak swing of the vref pin
+behind its 1 kohm and the largest current of the rail source over the last
+five cycles. The residue limits are the project's own rows. The figures are
+listed below.
 
-=========================  ==============  ==============  =============================
-Corner                     uv_residue_mv   ov_residue_mv   Status
-=========================  ==============  ==============  =============================
-ff_hot_low_supply          0.602           1.620           met
-ss_hot_high_supply         0.046           1.900           met
-ss_cold_passives_low       0.172           0.760           met
-ff_hot_passives_high       0.174           2.032           missed (OV)
-Limit                      -2 to 2         -2 to 2
-=========================  ==============  ==============  =============================
+=========================  =============  =============  ==========  ============  ===============
+Corner                     uv_residue_mv  ov_residue_mv  vref_pp_mv  rail_peak_ua  Status
+=========================  =============  =============  ==========  ============  ===============
+ff_hot_low_supply          0.645          1.718          8.75        6.77          met
+ss_hot_high_supply         0.063          1.934          6.00        4.96          met
+ss_cold_passives_low       0.257          0.862          4.75        6.05          met
+ff_hot_passives_high       0.175          2.081          6.73        5.08          missed (OV)
+Limit                      -2 to 2        -2 to 2
+=========================  =============  =============  ==========  ============  ===============
 
 3.4 Current
 -----------
@@ -126,15 +131,19 @@ cycles of settling. The figures are listed below.
 =========================  =========  =======  ========  ===============
 Corner                     supply_ua  rail_ua  total_ua  Status
 =========================  =========  =======  ========  ===============
-ff_hot_low_supply          6.222      3.648    9.869     recorded
-ss_hot_high_supply         6.979      2.804    9.783     recorded
-ss_cold_passives_low       3.796      4.025    7.820     recorded
-ff_hot_passives_high       8.811      2.744    11.555    recorded
+ff_hot_low_supply          8.176      3.648    11.824    recorded
+ss_hot_high_supply         9.380      2.805    12.185    recorded
+ss_cold_passives_low       5.338      4.025    9.363     recorded
+ff_hot_passives_high       11.306     2.744    14.050    recorded
 Limit at typical                               12 max
 =========================  =========  =======  ========  ===============
 
-Every total lies below the 12 uA that the specification states at typical,
-the highest with 0.45 uA to spare.
+The specification states the current at typical, where the row is judged.
+At the two hot crossings with 1.98 V the total exceeds 12 uA, by 0.19 uA with
+the slow process and 2.05 uA with the fast one. The supply current at 1.98 V
+and 125 C is about 2.5 uA higher than on the schematic run of section 5,
+from the extracted wiring (about 100 fF in each comparator) that the clocks
+and the integration nodes charge every cycle.
 
 3.5 Window walk
 ---------------
@@ -154,8 +163,122 @@ Limit                              0 max   exactly 20
 
 PGOOD took the expected state at the end of every level at every crossing.
 
-4. Waveforms
-============
+4. Misses
+=========
+
+The following rows are missed at the crossings (extracted comparator).
+
+=====================  ======================  =========  ========  ===============================================
+Row                    Corner                  Figure     Limit     Cause
+=====================  ======================  =========  ========  ===============================================
+ov_kick_residue        ff_hot_passives_high    2.081 mV   2 mV      the comparator's kick at 125 C and 1.98 V with
+                                                                    the fast process, as at the fast corner, where
+                                                                    the row is pending (design notes 2.3)
+decision_time_fast     ss_cold_passives_low    6.685 ns   5 ns      stretch row, gates nothing; the extracted
+                                                                    integration nodes carry 18 fF of wiring
+                                                                    (design notes 4.4)
+=====================  ======================  =========  ========  ===============================================
+
+The OV residue rises with temperature and supply and is largest with the fast
+process (0.86 mV at ss_cold_passives_low, 1.72 mV at ff_hot_low_supply,
+1.93 mV at ss_hot_high_supply and 2.08 mV at ff_hot_passives_high). The
+passives move it little. The residue is therefore set by the comparator's
+kick at the hot, high-supply corners rather than by the ladder. The miss is
+listed in signoff/pending with the row of the fast corner. The current at the
+hot 1.98 V crossings is recorded above; the specification holds it at
+typical only.
+
+5. First run, schematic comparator
+==================================
+
+The crossings were first run on commit 14ef06b, before the comparator was
+drawn, with its estimated wire loads already removed from its schematic. All
+its figures are schematic. They are kept below because they show which
+changes come from the layout.
+
+5.1 Decision
+------------
+
+The figures of the first run are listed below.
+
+=========================  ==========  ==============  ==========  ==================
+Corner                     time_ns     loser_low_frac  lowest_v    highest_over_vdd_v
+=========================  ==========  ==============  ==========  ==================
+ff_hot_low_supply          1.649       0.708           -0.054      0.101
+ss_hot_high_supply         1.623       0.721           -0.050      0.118
+ss_cold_passives_low       4.388       0.766           -0.083      0.073
+ff_hot_passives_high       1.150       0.697           -0.056      0.120
+Limit                      10 (5)      0.5 min         -0.2 min    0.2 max
+Status                     met (met)   met             met         met
+=========================  ==========  ==============  ==========  ==================
+
+5.2 Tap time constant
+---------------------
+
+The figures of the first run are listed below.
+
+=========================  =========  =========  ==========  ======
+Corner                     uv_tau_ns  ov_tau_ns  tau_ns      Status
+=========================  =========  =========  ==========  ======
+ff_hot_low_supply          18.42      20.95      20.95       met
+ss_hot_high_supply         30.35      34.53      34.53       met
+ss_cold_passives_low       17.10      19.45      19.45       met
+ff_hot_passives_high       31.04      35.30      35.30       met
+Limit                                            50 max
+=========================  =========  =========  ==========  ======
+
+5.3 Kick residue
+----------------
+
+The kick bench prints tap minus reference 1 ns before the tenth decision, with
+the rail at each trip point. The limits are the project's own rows. The
+figures are listed below.
+
+=========================  ==============  ==============  =============================
+Corner                     uv_residue_mv   ov_residue_mv   Status
+=========================  ==============  ==============  =============================
+ff_hot_low_supply          0.602           1.620           met
+ss_hot_high_supply         0.046           1.900           met
+ss_cold_passives_low       0.172           0.760           met
+ff_hot_passives_high       0.174           2.032           missed (OV)
+Limit                      -2 to 2         -2 to 2
+=========================  ==============  ==============  =============================
+
+5.4 Current
+-----------
+
+The figures of the first run are listed below.
+
+=========================  =========  =======  ========  ===============
+Corner                     supply_ua  rail_ua  total_ua  Status
+=========================  =========  =======  ========  ===============
+ff_hot_low_supply          6.222      3.648    9.869     recorded
+ss_hot_high_supply         6.979      2.804    9.783     recorded
+ss_cold_passives_low       3.796      4.025    7.820     recorded
+ff_hot_passives_high       8.811      2.744    11.555    recorded
+Limit at typical                               12 max
+=========================  =========  =======  ========  ===============
+
+On the schematic every total lay below the 12 uA that the specification states at typical,
+the highest with 0.45 uA to spare.
+
+5.5 Window walk
+---------------
+
+The figures of the first run are listed below.
+
+=========================  ======  ======  ==================  ======
+Corner                     checks  errors  filter_clock_edges  Status
+=========================  ======  ======  ==================  ======
+ff_hot_low_supply          80      0       20                  met
+ss_hot_high_supply         80      0       20                  met
+ss_cold_passives_low       80      0       20                  met
+ff_hot_passives_high       80      0       20                  met
+Limit                              0 max   exactly 20
+=========================  ======  ======  ==================  ======
+
+5.6 Waveforms
+-------------
 
 Copies of the decision deck at ss_cold_passives_low and ff_hot_passives_high
 saved the inner nodes of the comparator from time zero through the fourth
@@ -179,8 +302,8 @@ covered by any row.
   decision on (2.031 mV at every later edge), so the tenth decision is
   representative.
 
-5. Comparator wire loads
-========================
+5.7 Comparator wire loads
+-------------------------
 
 The comparator's estimated wire loads (3 fF on each integration node, 2 fF on
 the common source, 0.5 fF on the tail and each foot, 1 fF on each output) and
@@ -201,25 +324,3 @@ ff_hot_passives_high       1.376                    2.043 (missed)   0.095
 With the loads, the decision time at ss_cold_passives_low misses the 5 ns
 stretch row by 0.016 ns, and the 10 ns row is still met. The other rows keep
 their status.
-
-6. Misses
-=========
-
-The following rows are missed at the crossings.
-
-=====================  ======================  =========  ========  ===============================================
-Row                    Corner                  Figure     Limit     Cause
-=====================  ======================  =========  ========  ===============================================
-ov_kick_residue        ff_hot_passives_high    2.032 mV   2 mV      the comparator's kick at 125 C and 1.98 V with
-                                                                    the fast process, as at the fast corner, where
-                                                                    the row is pending with 2.11 mV
-decision_time_fast     ss_cold_passives_low    5.016 ns   5 ns      with the comparator's wire loads restored
-                                                                    (section 5); met at 4.388 ns without them
-=====================  ======================  =========  ========  ===============================================
-
-The OV residue rises with temperature and supply and is largest with the fast
-process (0.76 mV at ss_cold_passives_low, 1.62 mV at ff_hot_low_supply,
-1.90 mV at ss_hot_high_supply and 2.03 mV at ff_hot_passives_high). The
-passives move it little, since the fast corner, with low passives and a
-shorter tap time constant, gives 2.11 mV. The residue is therefore set by the
-comparator's kick at the hot, high-supply corners rather than by the ladder.
