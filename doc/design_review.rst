@@ -9,8 +9,11 @@ samara-watch: design review
 The plan was reviewed before design work by reading it against the
 specification and working failing cases through it. The table below keeps
 each finding, its fix in the design, and the test or run that covers it now.
-Results name the run that made them and are schematic figures. The Status
-column says met, open (with the row in signoff/pending) or not run.
+Results name the run that made them. Unless marked otherwise they come from
+``signoff run signoff/samara_watch.toml`` on commit 6333d82, in which the
+comparator is drawn and extracted and the other blocks are schematics with
+estimated wire loads (marked extracted). The Status column says met, open
+(with the row in signoff/pending) or not built.
 
 1. Findings of the plan review
 ==============================
@@ -34,18 +37,20 @@ The thirteen findings are listed in the order of the review.
      - Hold capacitors of 0.12 pF; the 63% point of the later tap is budgeted
        from the coupled mode with the real comparator loads.
      - ``taps`` bench at every corner (row tap_time_constant); the crossing
-       of high passives with 125 C is not run yet (``crossings`` in
-       signoff/pending).
-     - met: 26.3 ns at tt, 33.1 ns at slow, 21.3 ns at fast, against 50 ns
-       (``signoff run``, schematic).
+       of high passives with 125 C (``make crossings``, doc/crossings.rst).
+     - met: 27.1 ns at tt, 34.0 ns at slow, 22.0 ns at fast, against 50 ns
+       (extracted); 36.7 ns at ff, 1.98 V, 125 C with passives high
+       (crossings, extracted).
    * - 2
      - pfet_01v8 at L = 1 um has no headroom at ss, -40 C, 1.62 V.
      - high
      - Input pair at L = 0.15 um, 52 um per device.
-     - ``decision`` bench at slow (row decision_time); the slow-and-cold
-       crossing is not run yet (``crossings`` in signoff/pending).
-     - met: 4.60 ns at slow, 2.03 ns at tt, against 10 ns and the 5 ns stretch
-       (``signoff run``, schematic).
+     - ``decision`` bench at slow (row decision_time, and
+       comparator_decision_time in signoff/comparator.toml); the slow and
+       cold crossings (doc/crossings.rst).
+     - met: 6.14 ns at slow, 2.48 ns at tt, against 10 ns (extracted); 6.69
+       ns at ss, 1.62 V, -40 C with passives low (crossings, extracted). The
+       5 ns stretch row is missed at slow (design notes 4.4).
    * - 3
      - Kickback recovers with two time constants on the taps and one on a
        plain reference, which leaves a fixed offset.
@@ -54,9 +59,9 @@ The thirteen findings are listed in the order of the review.
        the same hold capacitors.
      - ``kick`` bench: tap minus reference 1 ns before the tenth rising edge,
        rail at each trip point, every corner; nominal trip error in ``trip``.
-     - open: residue 1.58 mV (OV) and 0.17 mV (UV) at tt, 2.11 mV (OV) at fast
-       against the own row's 2 mV; listed in signoff/pending
-       (``ov_kick_residue``), design notes 2.3.
+     - open: residue 1.60 mV (OV) and 0.23 mV (UV) at tt, 2.22 mV (OV) at
+       fast against the own row's 2 mV (extracted); listed in
+       signoff/pending (``ov_kick_residue``), design notes 2.3.
    * - 4
      - The bridge's default band passes an unknown state, which the filter
        takes as a second clock edge.
@@ -78,14 +83,19 @@ The thirteen findings are listed in the order of the review.
      - ``trip`` prints the wave levels, both shifts and the edge time; the
        refusal is ``trip.bench.check_edge_inside``, applied at the last
        step of each wave search.
-     - met: largest shift -0.69 mV (OV, slow) against 5 mV over 20 samples at
-       each corner (``signoff run``, schematic).
+     - met: largest shift -0.66 mV (OV, slow) against 5 mV over 20 samples at
+       each corner (extracted).
    * - 6
      - Twenty samples understate sigma.
      - medium
      - Random part of the budget carries a factor of 1.2.
      - 200-sample run at tt against the 20-sample figure.
-     - not run; listed in signoff/pending (``mismatch-200``).
+     - met: ``make mismatch-200`` on commit b73a456 (schematic, before the
+       layout), 200 samples at tt: UV mean -0.10%, sigma 0.446%, -1.44% to
+       +1.24%; OV mean -0.13%, sigma 0.480%, -1.57% to +1.31%. Its first 20
+       samples, the seeds of the CI run, give sigma 0.372% (UV) and 0.579%
+       (OV), 17% under and 21% over the 200-sample figure, as the finding
+       expected. The extracted 20-sample run at tt gives 0.522% and 0.533%.
    * - 7
      - The trip bench was three times its CPU budget.
      - medium
@@ -95,8 +105,8 @@ The thirteen findings are listed in the order of the review.
        with three-cycle steps against a copy with four-cycle steps
        (``signoff sim signoff/samara_watch.toml trip --corner slow
        --samples 0``, schematic).
-     - 122 s mean per sample at tt against 90 s in the plan (``signoff run``);
-       design notes 3.2. Three and four cycles give the same trip points
+     - 78 s mean per sample at tt, 76 s at slow and 72 s at fast
+       (extracted), against 90 s in the plan; design notes 3.4 and 4.5. Three and four cycles give the same trip points
        (0.948203 V and 1.050859 V) and shifts (0.312 and -0.563 mV) at slow,
        in 104 s against 140 s of CPU.
    * - 8
@@ -116,21 +126,21 @@ The thirteen findings are listed in the order of the review.
        stays above vdd/2.
      - ``decision`` (rows decision_time and decision_polarity); the trip
        search refuses a bracket end that reads the wrong side.
-     - met: the losing output stays above 0.69 of vdd at every corner
-       (``signoff run``, row decision_polarity).
+     - met: the losing output stays above 0.64 of vdd at every corner
+       (row decision_polarity, extracted).
    * - 10
      - The comparator current was near its budget.
      - medium
      - 2.7 uA budget for each comparator, 10.3 uA in all.
      - ``current`` bench at tt (row analog_current).
-     - met: 9.12 uA at tt against 12 uA (``signoff run``, schematic).
+     - met: 10.61 uA at tt against 12 uA (extracted).
    * - 11
      - The ripple margin was quoted on the wrong side.
      - low
      - Margin quoted at OV; ripple crests placed on decisions.
      - ``ripple`` prints each tap's closest approach to its reference.
-     - met: no deassert at any corner; closest approach 16.4 mV (OV) at tt,
-       15.6 mV at fast (``signoff run``, schematic).
+     - met: no deassert at any corner; closest approach 16.2 mV (OV) at tt,
+       15.8 mV at fast (extracted).
    * - 12
      - Kickback disturbs the time-constant bench.
      - low
@@ -174,8 +184,8 @@ specification. Each was run on the shortest bench that shows it.
        and every sample of the ``trip`` bench is searched there. Each wave's
        edges are placed within the decision measured on that wave's first
        supply level.
-     - fixed; rows uv_supply_shift and ov_supply_shift met (0.44 and -0.69 mV
-       worst, ``signoff run``).
+     - fixed; rows uv_supply_shift and ov_supply_shift met (0.47 and -0.66 mV
+       worst, extracted).
    * - 2
      - The other comparator's kickback is differential and reaches the tap
        under test through the middle resistor.
@@ -188,4 +198,107 @@ specification. Each was run on the shortest bench that shows it.
        comparators clocked on the shared ladder, so the effect is inside them.
      - still open: the effect is real (UV trip -1.6 mV, OV trip +1.1 mV at
        slow) but small against the trip limit; the residue row is missed at
-       fast, 2.11 mV against 2 mV, and listed in signoff/pending.
+       fast, 2.22 mV against 2 mV (extracted; 2.11 mV on the schematic), and
+       listed in signoff/pending.
+
+3. Review of the first cut and of the work orders
+=================================================
+
+The first cut was reviewed from netlists and waveforms, and the work orders
+that follow it were reviewed against signoff's behaviour and the recorded
+figures. Each finding is listed with its fix and the run that covers it.
+Figures marked extracted come from the drawn comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 22 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - When clk fell, the feet's channel charge pulled the floating
+       latch-stage tail node and the winning output about 0.6 V below
+       ground (-0.64 V on outn at slow).
+     - high
+     - The tail node is held by an NMOS on clk_n, and both outputs are
+       reset by PMOS on clk, so the feet dump their charge on held nodes
+       (design notes 2.4).
+     - ``decision`` prints the lowest level and the highest level above vdd
+       of outp, outn and the tail node over a whole cycle, at every corner
+       (own rows decision_low_excursion and decision_high_excursion); the
+       same deck at the crossings.
+     - met: lowest level -0.036 V at tt, -0.044 V at slow, -0.032 V at
+       fast; highest 0.081 V, 0.062 V and 0.084 V above vdd (extracted);
+       -0.045 V to 0.090 V at the crossings. The first cut read -0.64 V.
+   * - R2
+     - The kick reaches the vref pin and the rail source (13 mV and 7.8 uA
+       peaks at fast).
+     - medium
+     - Reported, not gated. No change at the cause was found that keeps
+       every row: the swing comes from the common source moving from about
+       0.3 V to vdd under 52 um of gate each cycle.
+     - ``kick`` prints vref_pp_mv and rail_peak_ua at every corner and at
+       the crossings; the README gives them.
+     - reported: vref pin 6.0 mV peak to peak at tt, 2.6 mV at slow,
+       12.6 mV at fast; rail source peaks 5.5 uA, 4.1 uA and 8.1 uA
+       (extracted).
+   * - R3
+     - The trip search's transients are noiseless.
+     - medium
+     - The model adds the comparator's .noise estimate and the input
+       network's kT/C.
+     - model bench (not built yet).
+     - not built: the model, its noise row and the fault that moves it are
+       listed in signoff/pending.
+   * - R4
+     - CI time on a smaller machine: 167 CPU minutes, and extracted
+       comparators make each trip sample slower.
+     - medium
+     - The trip search reads its timing from its own runs and starts from
+       narrow brackets (design notes 3.4); the layout's dummies are poly
+       only, because each dummy transistor is simulated (design notes 4.3).
+     - CI reports its CPU and wall time.
+     - RESULT_CI
+   * - W1
+     - The comparator's own row could not pass in a configuration that lists
+       only the comparator.
+     - high
+     - ``decision`` includes clock_buffer.spice and sr_latch.spice itself;
+       signoff drops them where they are cells.
+     - row comparator_decision_time in signoff/comparator.toml.
+     - met: SIGNOFF PASS of ``signoff run signoff/comparator.toml``,
+       6.14 ns at slow, DRC clean in Magic and KLayout, LVS match.
+   * - W2
+     - A kick term read before the clock edge misses the other comparator's
+       charge during the decision.
+     - high
+     - The model's kick is the mean of tap minus reference over the
+       integration window.
+     - model bench (not built yet).
+     - not built; listed in signoff/pending.
+   * - W3
+     - CI's CPU was near its bar before extraction.
+     - medium
+     - Budget of 160 CPU minutes after the drawn comparator; one extracted
+       trip sample timed first; timings read from the searches' own runs.
+     - One extracted trip sample timed with ``signoff sim`` at tt and slow;
+       CI reports its CPU and wall time.
+     - one extracted sample 75.9 s at tt and 73.1 s at slow (design notes
+       4.5); RESULT_CI
+   * - W4
+     - The flow's figure reader and the noise estimate had no known-answer
+       tests.
+     - medium
+     - Canned report pairs and an R-C .noise case.
+     - pytest (not built yet).
+     - not built: the flow and the model are listed in signoff/pending.
+   * - W5
+     - The lock check fails until comparator.limits.toml is copied.
+     - low
+     - The locked files are copied unchanged.
+     - lock check of every signoff run.
+     - met: 2 of 2 locked files equal (``signoff run``).

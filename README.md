@@ -30,8 +30,9 @@ SystemVerilog turns the two flags into PGOOD.
 
 The unit resistor (u) is one res_high_po device of 1 um by 5.8 um, and each
 unit is its own instance so that it draws its own mismatch. The `current`
-bench at tt draws 3.32 uA from the 1.00 V rail (schematic, `signoff run`),
-so a unit is about 2.26 kohm there and the ladder 301 kohm. The tap ratios are exact: 84/133 = 0.6/0.95 and
+bench at tt draws 3.32 uA from the 1.00 V rail (divider schematic,
+`signoff run` on commit 6333d82), so a unit is about 2.26 kohm there and
+the ladder 301 kohm. The tap ratios are exact: 84/133 = 0.6/0.95 and
 76/133 = 0.6/1.05.
 
 ## 2 Pins
@@ -52,69 +53,109 @@ The deglitch filter is rtl/deglitch.sv.
 
 ## 3 Results
 
-Figures from `signoff run signoff/samara_watch.toml` on commit 4bea57a
-(20 mismatch samples at each corner for the trip rows), and the nominal trip
-points from `signoff sim signoff/samara_watch.toml trip --corner tt
---samples 0`. All are schematic figures: nothing is drawn or extracted yet.
-Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high), fast
-(ff, 1.98 V, 125 C, passives low). The run ended SIGNOFF FAIL only because
-the own row ov_kick_residue is missed; it is now listed in signoff/pending,
-with the rows of the parts not built yet.
+The comparator is drawn (layout/comparator.py) and every bench of the
+whole monitor simulates its extracted netlist (capacitance only). The other
+blocks are simulated from their schematics with estimated wire loads, as
+signoff's notes of the run say. Figures marked extracted below come from
+that mix; schematic marks a run made before the layout or with the
+schematic comparator. Unless named otherwise, the figures are from
+`signoff run signoff/samara_watch.toml` on commit 6333d82, with 20 mismatch
+samples at each corner for the trip rows. Corners: tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -40 C, passives high), fast (ff, 1.98 V, 125 C, passives low).
+The run ended SIGNOFF OPEN, with every failing item in signoff/pending.
 
-| Figure | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| UV trip error, nominal | | -0.16% (0.94852 V) | tt | |
-| OV trip error, nominal | | -0.11% (1.04883 V) | tt | |
-| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.60% to +1.43% at tt; worst -1.87% | fast | met |
-| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.47% to +1.31% at tt; worst -1.61% | fast | met |
-| UV supply shift, worst edge position | -/+5 mV | -0.31 mV at tt; worst 0.44 mV | slow | met |
-| OV supply shift, worst edge position | -/+5 mV | 0.31 mV at tt; worst -0.69 mV | slow | met |
-| decision time, 1 mV overdrive | 10 ns (stretch 5 ns) | 2.03 ns at tt; worst 4.60 ns | slow | met, stretch met |
-| tap time constant (later tap) | 50 ns | 26.3 ns at tt; worst 33.1 ns | slow | met |
-| window walk errors | 0 | 0 | tt, slow, fast | met |
-| UV / OV deassert latency | 6 cycles | 5.21 / 5.23 at tt; worst 5.26 / 5.30 | slow | met |
-| UV / OV reassert latency | 12 cycles | 9.11 / 9.11 at tt; worst 9.12 / 9.12 | slow | met |
-| ripple deasserts, 30 mV at 1 MHz | 0 | 0 (closest approach 16.4 mV at tt) | tt, slow, fast | met |
-| analog current | 12 uA | 9.12 uA | tt | met |
-| deglitch bench failures, reset unknowns | 0 | 0, 0 | Icarus | met |
-| kick residue, UV (own row) | -/+2 mV | 0.17 mV at tt; worst 0.99 mV | fast | met |
-| kick residue, OV (own row) | -/+2 mV | 1.58 mV at tt; worst 2.11 mV | fast | missed, pending |
-| CPU time of one trip sample | | 122 s mean at tt | tt | |
-| model agreement, noise | -/+2 mV, 300 uV | not built | | pending |
-| filter flow: violations, slack | 0, >= 0 | not built | | pending |
+| Figure | Limit | Result | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.71% to +1.43% at tt, -1.77% to +1.33% at slow, -1.95% to +1.62% at fast | fast | extracted | met |
+| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.63% to +1.57% at tt, -1.46% to +1.70% at slow, -1.99% to +1.74% at fast | fast | extracted | met |
+| UV / OV trip error, mean -/+ 3 sigma, 200 samples (`make mismatch-200`) | -/+2.5% | UV -1.44% to +1.24%, OV -1.57% to +1.31% at tt | tt | schematic | met |
+| UV supply shift, worst edge position | -/+5 mV | 0.47 mV | slow | extracted | met |
+| OV supply shift, worst edge position | -/+5 mV | -0.66 mV | slow | extracted | met |
+| decision time, 1 mV overdrive | 10 ns | 2.48 ns at tt, 6.14 ns at slow, 1.70 ns at fast | slow | extracted | met |
+| decision time, stretch | 5 ns | 6.14 ns | slow | extracted | missed (stretch, gates nothing) |
+| lowest level of outp, outn and tail over a cycle (own row) | -0.2 V | -0.036 V at tt, -0.044 V at slow, -0.032 V at fast | slow | extracted | met |
+| highest level above vdd, same nodes (own row) | 0.2 V | 0.081 V at tt, 0.062 V at slow, 0.084 V at fast | fast | extracted | met |
+| tap time constant (later tap) | 50 ns | 27.1 ns at tt, 34.0 ns at slow, 22.0 ns at fast | slow | extracted | met |
+| window walk errors | 0 | 0 at tt, slow and fast | | extracted | met |
+| UV / OV deassert latency | 6 cycles | 5.22 / 5.24 at tt; worst 5.27 (UV, slow) | slow | extracted | met |
+| UV / OV reassert latency | 12 cycles | 9.11 / 9.11 at tt; worst 9.12 | slow | extracted | met |
+| ripple deasserts, 30 mV at 1 MHz | 0 | 0 at tt, slow and fast | | extracted | met |
+| analog current | 12 uA | 10.61 uA | tt | extracted | met |
+| deglitch bench failures, reset unknowns | 0 | 0, 0 | Icarus | RTL | met |
+| kick residue, UV (own row) | -/+2 mV | 0.23 mV at tt; worst 1.06 mV | fast | extracted | met |
+| kick residue, OV (own row) | -/+2 mV | 1.60 mV at tt, 1.01 mV at slow, 2.22 mV at fast | fast | extracted | missed, pending |
+| vref-pin disturbance, peak to peak | | 6.0 mV at tt, 2.6 mV at slow, 12.6 mV at fast | fast | extracted | reported |
+| rail source peak current | | 5.5 uA at tt, 4.1 uA at slow, 8.1 uA at fast | fast | extracted | reported |
+| comparator area (comparator.area_um2) | | 606 um2 | | layout | |
+| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | 0 and 0 errors (Magic, KLayout), match, 6.14 ns at slow | slow | extracted | SIGNOFF PASS |
+| CPU time of one trip sample | | 78 s mean at tt, 76 s at slow, 72 s at fast | | extracted | |
+| model agreement, noise | -/+2 mV, 300 uV | not built | | | pending |
+| filter flow: violations, slack | 0, >= 0 | not built | | | pending |
+
+The vref pin sees the kick of the input pairs behind its 1 kohm source, and
+the rail source supplies the same charge to the ladder. Both are common mode
+at the comparators, so no row moves, but a buck reference shared with the
+monitor sees the swing given above (`kick` bench, last five of ten cycles at
+either rail level).
+
+The corners were also crossed outside CI (fast and hot at low supply, slow
+and hot at high supply, and the passives against the transistors, `make
+crossings`). doc/crossings.rst records every figure, with two misses: the OV
+kick residue (2.08 mV at ff, 1.98 V, 125 C with passives high) and the
+stretch decision time (6.69 ns at ss, 1.62 V, -40 C with passives low).
+
+![Comparator layout](doc/comparator_layout.png)
+
+doc/comparator_layout.png is drawn from build/layout/comparator.gds by
+layout/plot.py (`make layout-plot`). The input pair is the tall block at the
+top, in its own n-well with its n-tap ring and a p-tap guard ring, and the
+latch stage lies below it.
 
 ## 4 Sign-off
 
 The project is judged by `signoff`, the sign-off tool that the project needs
 and that is installed on the design machines (`signoff help`). Only a run
-whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF
-OPEN: every item that fails is listed, with its reason, in signoff/pending,
-and CI prints that list.
+whose last line reads SIGNOFF PASS is signed off. There are two
+configurations: signoff/samara_watch.toml holds the whole monitor and every
+row of the specification, and signoff/comparator.toml holds the drawn
+comparator alone with its DRC, LVS and decision-time row. Today the first
+ends SIGNOFF OPEN, with every item that fails listed with its reason in
+signoff/pending, and CI prints that list. The second ends SIGNOFF PASS.
 
 ## 5 Use
 
 Two commands do all the set-up on a fresh machine with the tools of the
-design machines (ngspice 45, Icarus 13, signoff, the SKY130 PDK under
-$PDK_ROOT):
+design machines (ngspice 45, Icarus 13, Magic, Netgen, KLayout's Python
+module, signoff, the SKY130 PDK under $PDK_ROOT):
 
 | Command | What it does |
 |---|---|
-| `make` | builds the filter's Icarus image and runs the main job, the window walk of the whole monitor at typical, printing PGOOD against the rail |
-| `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run signoff/samara_watch.toml`, and prints signoff/pending |
+| `make` | builds the filter's Icarus image and the comparator's GDS, and runs the main job, the window walk of the whole monitor at typical, printing PGOOD against the rail |
+| `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run` on both configurations, and prints signoff/pending |
 
 `.ci/run` installs what CI needs and calls `make test`. While designing, one
 bench is run at one corner with
-`signoff sim signoff/samara_watch.toml BENCH --corner tt`.
+`signoff sim signoff/samara_watch.toml BENCH --corner tt`. Longer runs stay
+outside CI and are recorded in doc/:
+
+| Command | What it does |
+|---|---|
+| `make layout`, `make layout-plot` | draws build/layout/comparator.gds, and its picture |
+| `make crossings` | decision, taps, kick, current and window at the four crossings of the ranges (doc/crossings.rst) |
+| `make mismatch-200` | the trip bench on 200 mismatch samples at tt, about 4 CPU hours (doc/design_review.rst) |
+| `make -j3 edge-sweep` | the supply-edge positions of the trip search (trip/edge_positions.toml) |
 
 ## 6 Files
 
 | Path | Content |
 |---|---|
 | analog/ | leaf blocks, one subcircuit a file, and monitor.spice, which joins them; divider.py types out divider.spice and hold_network.spice |
+| layout/ | the comparator's layout script and the script of its picture |
 | benches/ | ngspice decks: decision, taps, kick, current, window, ripple |
 | trip/ | trip-point search and supply-shift search (command bench `trip`) |
 | latency/ | PGOOD latency after rail steps, five clock phases (command bench `step`) |
 | rtl/ | deglitch filter, its d_cosim wrapper and its cocotb bench |
-| signoff/ | configuration, locked limits and the list of open items |
+| signoff/ | both configurations, the locked limits and the list of open items |
+| crossings/ | configuration of the crossings, outside CI |
 | tests/ | pytest suite, test cases and planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, the crossings and the layout picture |
