@@ -17,6 +17,19 @@ class Trip:
     steps: int
 
 
+def halve(decide, low, high, resolution):
+    """Halve [low, high] around the level where decide turns True; returns low, high, runs."""
+    runs = 0
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+        runs += 1
+    return low, high, runs
+
+
 def bisect(decide, low, high, resolution):
     """Trip level of decide(level), which must be False at low and True at high.
 
@@ -30,15 +43,8 @@ def bisect(decide, low, high, resolution):
         raise SearchError(f"the low end of the bracket, {low:.6f} V, already reads above the trip point")
     if not decide(high):
         raise SearchError(f"the high end of the bracket, {high:.6f} V, still reads below the trip point")
-    steps = 2
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-        steps += 1
-    return Trip(0.5 * (low + high), low, high, steps)
+    low, high, runs = halve(decide, low, high, resolution)
+    return Trip(0.5 * (low + high), low, high, runs + 2)
 
 
 def bisect_near(decide, centre, half_width, resolution, fallback):
@@ -52,14 +58,7 @@ def bisect_near(decide, centre, half_width, resolution, fallback):
     low, high = centre - half_width, centre + half_width
     if not low < high or resolution <= 0 or fallback <= half_width:
         raise SearchError(f"bad narrow bracket -/+{half_width} around {centre} (fallback {fallback})")
-    inner_low, inner_high, steps = low, high, 0
-    while inner_high - inner_low > resolution:
-        middle = 0.5 * (inner_low + inner_high)
-        if decide(middle):
-            inner_high = middle
-        else:
-            inner_low = middle
-        steps += 1
+    inner_low, inner_high, steps = halve(decide, low, high, resolution)
     outside = False
     if inner_low == low:
         steps += 1
