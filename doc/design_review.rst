@@ -262,7 +262,10 @@ Figures marked extracted come from the drawn comparator.
        narrow brackets (design notes 3.4); the layout's dummies are poly
        only, because each dummy transistor is simulated (design notes 4.3).
      - CI reports its CPU and wall time.
-     - RESULT_CI
+     - met: 142 CPU minutes (8400 s user, 123 s system) and 26 min 40 s of
+       wall time for ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean
+       clone of commit 5e53cf6 on 8 cores, against 160 CPU minutes, so about
+       71 minutes on 2 cores.
    * - W1
      - The comparator's own row could not pass in a configuration that lists
        only the comparator.
@@ -288,7 +291,7 @@ Figures marked extracted come from the drawn comparator.
      - One extracted trip sample timed with ``signoff sim`` at tt and slow;
        CI reports its CPU and wall time.
      - one extracted sample 75.9 s at tt and 73.1 s at slow (design notes
-       4.5); RESULT_CI
+       4.5); the whole CI run took 142 CPU minutes (row R4).
    * - W4
      - The flow's figure reader and the noise estimate had no known-answer
        tests.

@@ -133,7 +133,9 @@ module, signoff, the SKY130 PDK under $PDK_ROOT):
 | `make` | builds the filter's Icarus image and the comparator's GDS, and runs the main job, the window walk of the whole monitor at typical, printing PGOOD against the rail |
 | `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run` on both configurations, and prints signoff/pending |
 
-`.ci/run` installs what CI needs and calls `make test`. While designing, one
+`.ci/run` installs what CI needs and calls `make test`. On a clean clone of
+commit 5e53cf6 it took 26 min 40 s on 8 cores and 142 CPU minutes, most of
+them in the 60 trip samples and the three ripple runs. While designing, one
 bench is run at one corner with
 `signoff sim signoff/samara_watch.toml BENCH --corner tt`. Longer runs stay
 outside CI and are recorded in doc/:
