@@ -220,6 +220,14 @@ and the tail node over a whole cycle, held by the own rows
 decision_low_excursion (at least -0.2 V) and decision_high_excursion (at
 most 0.2 V).
 
+On the extracted comparator, a copy of the same deck with every inner node
+saved from the third falling clock edge through the fourth decision and its
+reset (the cell netlist of ``signoff run signoff/comparator.toml``) stays
+between -0.09 V (foot_p at slow) and vdd + 0.11 V (the idle second
+comparator's outputs at fast). The common source is the one node left
+without a driver in reset: it decays to 0.90 V at slow and 0.32 V at fast
+through the cut-off pair, which is the kick of design notes 2.2.
+
 3. Figures against the plan's budgets
 =====================================
 
