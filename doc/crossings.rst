@@ -37,12 +37,13 @@ ff_hot_passives_high       ff       1.98 V  125 C    high  high  passives agains
 =========
 
 The configuration crossings/crossings.toml lies outside signoff/, so CI never
-runs it. It includes the specification's locked limits, holds the four
-crossing corners, the same leaf blocks as signoff/samara_watch.toml (the
-comparator with its layout) and the five deck benches, and repeats the
-project's own rows of that file. The figures of sections 3 and 4 were made
-on commit 6333d82 in a copy of the tree with ``make crossings``, which runs
-the command below.
+runs it. It includes signoff/samara_watch.toml, so it has the same leaf
+blocks (the comparator with its layout), benches and rows, and adds only the
+four crossing corners. The figures of sections 3 and 4 were made on commit
+6333d82 in a copy of the tree with ``make crossings``, which runs the command
+below; at that commit the configuration held copies of the blocks, benches
+and own rows instead of the include, and the decision bench at
+ss_cold_passives_low gives the same 6.685 ns through the include.
 
 .. code-block:: sh
 
