@@ -84,6 +84,22 @@ nothing was changed; the sweep's rule in the Makefile lets ``signoff sim``
 end nonzero and leaves the check of its figures to ``python3 -m trip.edges``,
 which fails when any sample's log lacks a position.
 
+1.8 ``reset`` drops the save list
+--------------------------------
+The second run of the ``decision`` and ``kick`` decks, after ``reset``, saved
+every node of the circuit (131 MB in memory for one kick run at a crossing).
+The figures were right, but the runs were slower than needed. Each deck now
+gives its ``save`` line again after every ``reset``.
+
+1.9 A narrow bracket put a midpoint on the known offset
+-------------------------------------------------------
+With a first narrow quiet bracket of -/+12 mV, the known-offset test of the
+trip search (``tests/test_trip_search.py``, +3 mV) failed with ``above_ov is
+0.900 V at rail 1.055250 V, neither 0 nor 1``: the fourth midpoint fell
+exactly on the ideal comparator's trip point, where its flag sits at half
+supply. The bracket is -/+12.5 mV, which needs the same seven halvings to
+reach 0.2 mV and whose midpoints miss the test's trip points.
+
 2. Comparator
 =============
 

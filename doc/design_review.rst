@@ -305,3 +305,13 @@ Figures marked extracted come from the drawn comparator.
      - The locked files are copied unchanged.
      - lock check of every signoff run.
      - met: 2 of 2 locked files equal (``signoff run``).
+
+Two smaller traps went with the drawn comparator. The ideal capacitors of
+the comparator's schematic (the estimated wire loads and cwell_common) were
+removed, because LVS refuses ideal elements and the extraction holds the
+wiring and well capacitance (LVS match in ``signoff run
+signoff/comparator.toml``). signoff's values.csv marks every figure of the
+models configuration as schematic, so the README marks a figure extracted
+from signoff's note of the run, which names divider, hold_network,
+clock_buffer and sr_latch as simulated from their SPICE netlists and leaves
+the comparator to its extraction.
