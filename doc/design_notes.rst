@@ -85,7 +85,7 @@ end nonzero and leaves the check of its figures to ``python3 -m trip.edges``,
 which fails when any sample's log lacks a position.
 
 1.8 ``reset`` drops the save list
---------------------------------
+---------------------------------
 The second run of the ``decision`` and ``kick`` decks, after ``reset``, saved
 every node of the circuit (131 MB in memory for one kick run at a crossing).
 The figures were right, but the runs were slower than needed. Each deck now
