@@ -76,7 +76,7 @@ EDGE_CORNERS   = tt slow fast
 edge-sweep: $(EDGE_CORNERS:%=build/edges/%.done)
 	$(PYTHON) -m trip.edges $(foreach corner,$(EDGE_CORNERS),$(corner)=build/edges/$(corner)/spec/trip)
 
-build/edges/%.done:
+build/edges/%.done: build/layout/comparator.gds
 	rm -rf build/edges/$*
 	TRIP_EDGE_FRACTIONS="$(EDGE_FRACTIONS)" signoff sim $(CONFIG) trip --corner $* \
 	    --samples $(EDGE_SAMPLES) --out build/edges/$* \
@@ -84,13 +84,15 @@ build/edges/%.done:
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Trip bench on 200 mismatch samples at typical (background, about 4 CPU hours)
+# Trip bench on 200 mismatch samples (background, about 4 CPU hours)
 # ------------------------------------------------------------------------------
 
-JOBS ?= 4
+JOBS            ?= 4
+MISMATCH_CORNER ?= fast
 
 mismatch-200: rtl layout
-	signoff sim $(CONFIG) trip --corner tt --samples 200 -j $(JOBS) --out build/mismatch-200
+	signoff sim $(CONFIG) trip --corner $(MISMATCH_CORNER) --samples 200 -j $(JOBS) \
+	    --out build/mismatch-200-$(MISMATCH_CORNER)
 
 clean:
 	rm -rf build

@@ -10,9 +10,10 @@
 
 * clocked tail
 * Kept weak on purpose. A stronger tail pushes the pair into strong inversion
-* at the fast corner, where the integration then outruns the latch stage.
+* at the fast corner, where the integration then outruns the latch stage, and
+* more of the latch stage's supply response reaches the input.
 xtail1      common   clk_n    vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.15 w=0.65 as=0.1885 ad=0.1885 ps=1.88   pd=1.88   $ near minimum, see above
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, for supply rejection
 
 * input pair, ABBA with dummies, n-well on the common source
 * L = 0.15 um is forced by headroom at ss, 1.62 V and -40 C, and W = 52 um a
@@ -47,13 +48,13 @@ xreset_n    int_n    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
 
 * clocked tail
 xtail2      latch    clk      vss      vss      sky130_fd_pr__nfet_01v8
-+ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58   $ feet and tail together set the current
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, the feet limit the current
 
 * tail node held in reset
 * Without it the node floats once clk falls, and the feet's channel charge
 * pulls it and the winning output about 0.6 V below ground.
 xtail2_hold latch    clk_n    vss      vss      sky130_fd_pr__nfet_01v8
-+ l=0.15 w=1    as=0.29   ad=0.29   ps=2.58   pd=2.58   $ shares the tail's diffusion
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ minimum, shares the tail's diffusion
 
 * feet driven by the integration nodes
 * Neither output can be pulled down before its integration node passes the
@@ -83,8 +84,8 @@ xreset_outn outn     clk      vdd      vdd      sky130_fd_pr__pfet_01v8
 
 * output hold, driven by the integration nodes
 xpull_p     outp     int_p    vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.5  w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, short to keep the int load down
++ l=1    w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, only holds the reset level
 xpull_n     outn     int_n    vdd      vdd      sky130_fd_pr__pfet_01v8
-+ l=0.5  w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, short to keep the int load down
++ l=1    w=0.42 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ weak, only holds the reset level
 
 .ends comparator

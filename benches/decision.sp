@@ -3,9 +3,10 @@ decision: comparator decision time and polarity at 1 mV overdrive
 * decision.sp         comparator decision time and polarity
 * ------------------------------------------------------------------------------
 
-* Each input is fed from its own ideal source through 135 kohm and 0.12 pF,
-* the ladder's slow mode (59.8 units) and its hold capacitor, so the kickback
-* on both inputs stays common mode, as it does with the replica ladder.
+* Each input is fed from its own ideal source through 135 kohm, the ladder's
+* slow mode (59.8 units), and a sampling switch onto its 0.11 pF hold
+* capacitor, as in the monitor, so the kickback on both inputs stays common
+* mode.
 
 * The clock buffer and latch are included here because the comparator is
 * signed off alone as well; where they are cells, signoff drops these copies.
@@ -28,9 +29,10 @@ rclk      clk_src   clk_in    1k
 * Clock buffer, loaded as in the monitor
 * ------------------------------------------------------------------------------
 
-xclock    clk_in    clk       clk_n     clk_logic  vdd  0   clock_buffer
+xclock    clk_in    clk       clk_n     sample     clk_logic  vdd  0   clock_buffer
 cw_clk    clk       0         10f       $ buffer to both comparators, about 100 um
 cw_clk_n  clk_n     0         10f       $ buffer to both comparators, about 100 um
+cw_sample sample    0         10f       $ buffer to four switches, about 100 um
 clogic    clk_logic 0         5f        $ filter clock input
 
 * ------------------------------------------------------------------------------
@@ -38,13 +40,19 @@ clogic    clk_logic 0         5f        $ filter clock input
 * ------------------------------------------------------------------------------
 
 vtap      tap_src   0         {vref + overdrive / 2}
-xrtap     tap_src   inp       0         sky130_fd_pr__res_high_po w=1 l=414
-xctap     inp       0         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-cw_inp    inp       0         10f       $ ladder to comparator, about 100 um
+xrtap     tap_src   tap       0         sky130_fd_pr__res_high_po_1p41 l=584.35
+cw_tap    tap       0         2f        $ ladder to its switch, about 20 um
+xstap     tap       sample    inp       0         sky130_fd_pr__nfet_01v8_lvt
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xctap     inp       0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+cw_inp    inp       0         10f       $ switch to comparator, about 100 um
 
 vref      ref_src   0         {vref - overdrive / 2}
-xrref     ref_src   inn       0         sky130_fd_pr__res_high_po w=1 l=414
-xcref     inn       0         sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xrref     ref_src   ref       0         sky130_fd_pr__res_high_po_1p41 l=584.35
+cw_ref    ref       0         2f        $ matched to tap
+xsref     ref       sample    inn       0         sky130_fd_pr__nfet_01v8_lvt
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcref     inn       0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 cw_inn    inn       0         10f       $ matched to inp
 
 * ------------------------------------------------------------------------------
@@ -62,7 +70,13 @@ cq        q         0         5f        $ one standard-cell input
 * ------------------------------------------------------------------------------
 
 vother    other_ref 0         {vref}
-xother    other_ref other_ref clk       clk_n      other_p other_n vdd 0 comparator
+xsother_p other_ref sample    other_inp 0         sky130_fd_pr__nfet_01v8_lvt
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsother_n other_ref sample    other_inn 0         sky130_fd_pr__nfet_01v8_lvt
++ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcother_p other_inp 0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xcother_n other_inn 0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xother    other_inp other_inn clk       clk_n      other_p other_n vdd 0 comparator
 
 * ------------------------------------------------------------------------------
 * Both signs, fourth rising edge

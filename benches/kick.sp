@@ -3,20 +3,31 @@ kick: kickback residue on the comparator inputs
 * kick.sp             tap minus reference before the tenth decision
 * ------------------------------------------------------------------------------
 
-* The rail sits at each trip point in turn, so tap and reference are equal at
-* DC and whatever difference is left 1 ns before the tenth rising clock edge
-* is kickback that the replica ladder has not cancelled. At 0.95 V the OV
-* comparator decides hard, so its own kick reaches uv_tap through the middle
-* resistor as well.
+* The rail sits at each trip point in turn, so the comparator's two held
+* inputs are equal at DC, and whatever difference is left 1 ns before the
+* tenth rising clock edge is kickback that neither the sampling switches nor
+* the replica ladder has kept out. At 0.95 V the OV comparator decides hard,
+* so any of its kick that leaks onto the ladder reaches uv_tap as well.
+
+* The mean of the same difference over the first 2 ns of the tenth decision
+* is what the comparator integrates while its inputs are held, and must be
+* as small.
+
+* The held inputs rise with the kick while the switches are open and fall
+* back when the tails turn off. How far each returns to its sampled value,
+* read where the sampling phase crosses 40% of vdd in the ninth cycle, is
+* printed as uv_return_mv (tap side) and uv_return_gap_uv (tap minus
+* reference), and likewise for OV.
 
 * The same runs give the disturbance that the monitor sends back to its
-* sources: the vref pin's peak-to-peak swing behind its 1 kohm, and the
-* largest current that the rail source delivers or takes, over the last
-* five cycles at either rail level.
+* sources over the last five cycles at either rail level: the vref pin's
+* peak-to-peak swing behind its 1 kohm, the ladder taps' swing, and the
+* largest current that the rail source delivers or takes.
 
 .include ../analog/monitor.spice
 
 .param rail_level = 0.95
+.csparam supply = {vdd}
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -37,33 +48,59 @@ cov       above_ov   0  5f
 clogic    clk_logic  0  5f
 
 .control
-save v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref) v(vref) i(vrail)
+save v(xmon.uv_inp) v(xmon.uv_inn) v(xmon.ov_inp) v(xmon.ov_inn) v(xmon.uv_tap) v(xmon.ov_tap) v(xmon.sample) v(vref) i(vrail)
 
-tran 0.1n 912n
-let uv_gap = v(xmon.uv_tap) - v(xmon.uv_ref)
+tran 0.1n 913n
+let uv_gap = v(xmon.uv_inp) - v(xmon.uv_inn)
 meas tran uv_difference find uv_gap at=909.5n
+meas tran uv_held_gap   avg uv_gap from=910.5n to=912.5n
+let closing = 0.4 * supply
+meas tran uv_open      when v(xmon.sample)=$&closing fall=1 from=800n
+meas tran uv_close     when v(xmon.sample)=$&closing rise=1 from=800n
+meas tran uv_tap_open  find v(xmon.uv_inp) at=$&uv_open
+meas tran uv_tap_close find v(xmon.uv_inp) at=$&uv_close
+meas tran uv_gap_open  find uv_gap at=$&uv_open
+meas tran uv_gap_close find uv_gap at=$&uv_close
 meas tran vref_low_uv   min v(vref)   from=410n
 meas tran vref_high_uv  max v(vref)   from=410n
 meas tran rail_draw_uv  min i(vrail)  from=410n
 meas tran rail_sink_uv  max i(vrail)  from=410n
+meas tran uv_tap_low    min v(xmon.uv_tap)  from=410n
+meas tran uv_tap_high   max v(xmon.uv_tap)  from=410n
 let uv_residue_mv = uv_difference * 1e3
-print uv_residue_mv
+let uv_decision_gap_mv = uv_held_gap * 1e3
+let uv_return_mv = 1e3 * (uv_tap_close - uv_tap_open)
+let uv_return_gap_uv = 1e6 * (uv_gap_close - uv_gap_open)
+print uv_residue_mv uv_decision_gap_mv uv_return_mv uv_return_gap_uv
 * vectors of this run are gone after the reset, so keep them as variables
-set uv_disturbance = ( $&vref_low_uv $&vref_high_uv $&rail_draw_uv $&rail_sink_uv )
+set uv_disturbance = ( $&vref_low_uv $&vref_high_uv $&rail_draw_uv $&rail_sink_uv $&uv_tap_low $&uv_tap_high )
 
 * reset drops the save list, so it is given again
 alterparam rail_level = 1.05
 reset
-save v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref) v(vref) i(vrail)
-tran 0.1n 912n
-let ov_gap = v(xmon.ov_tap) - v(xmon.ov_ref)
+save v(xmon.uv_inp) v(xmon.uv_inn) v(xmon.ov_inp) v(xmon.ov_inn) v(xmon.uv_tap) v(xmon.ov_tap) v(xmon.sample) v(vref) i(vrail)
+tran 0.1n 913n
+let ov_gap = v(xmon.ov_inp) - v(xmon.ov_inn)
 meas tran ov_difference find ov_gap at=909.5n
+meas tran ov_held_gap   avg ov_gap from=910.5n to=912.5n
+let closing = 0.4 * supply
+meas tran ov_open      when v(xmon.sample)=$&closing fall=1 from=800n
+meas tran ov_close     when v(xmon.sample)=$&closing rise=1 from=800n
+meas tran ov_tap_open  find v(xmon.ov_inp) at=$&ov_open
+meas tran ov_tap_close find v(xmon.ov_inp) at=$&ov_close
+meas tran ov_gap_open  find ov_gap at=$&ov_open
+meas tran ov_gap_close find ov_gap at=$&ov_close
 meas tran vref_low_ov   min v(vref)   from=410n
 meas tran vref_high_ov  max v(vref)   from=410n
 meas tran rail_draw_ov  min i(vrail)  from=410n
 meas tran rail_sink_ov  max i(vrail)  from=410n
+meas tran ov_tap_low    min v(xmon.ov_tap)  from=410n
+meas tran ov_tap_high   max v(xmon.ov_tap)  from=410n
 let ov_residue_mv = ov_difference * 1e3
-print ov_residue_mv
+let ov_decision_gap_mv = ov_held_gap * 1e3
+let ov_return_mv = 1e3 * (ov_tap_close - ov_tap_open)
+let ov_return_gap_uv = 1e6 * (ov_gap_close - ov_gap_open)
+print ov_residue_mv ov_decision_gap_mv ov_return_mv ov_return_gap_uv
 
 * vref pin and rail source over the last five cycles of both runs
 let vref_pp_uv = $uv_disturbance[2] - $uv_disturbance[1]
@@ -72,6 +109,9 @@ let vref_pp_mv = 1e3 * vref_pp_uv
 if vref_pp_ov > vref_pp_uv
   let vref_pp_mv = 1e3 * vref_pp_ov
 end
+let uv_tap_pp_mv = 1e3 * ($uv_disturbance[6] - $uv_disturbance[5])
+let ov_tap_pp_mv = 1e3 * (ov_tap_high - ov_tap_low)
+print uv_tap_pp_mv ov_tap_pp_mv
 let peaks = vector(4)
 let peaks[0] = -$uv_disturbance[3]
 let peaks[1] = $uv_disturbance[4]

@@ -323,8 +323,8 @@ OTHER_Y   = -2.80                   # gates driven from the other side
 CROSS_Y   = -3.00                   # gate contacts of the latch devices
 TAIL_Y    = -5.95                   # bottom of the feet and of the tails
 LATCH_Y   = TAIL_Y + 0.21
-TAIL_W    = 1.0                     # latch-stage tail and its hold
-PAIR_TAIL = 0.65                    # clocked pair tail width
+TAIL_W    = 0.42                    # latch-stage tail and its hold
+PAIR_TAIL = 0.42                    # clocked pair tail width
 CLK_Y     = -7.00
 CLK_N_Y   = -7.50
 WELL_X    = 4.28                    # inner edge of the side wells
@@ -361,8 +361,8 @@ def half(side):
     rect("li", drain_x, top_y - 0.38, 4.61, top_y - 0.12, side)
 
     # pMOS column: pull-up, latch pMOS and output reset share the drain column
-    drain_x, vdd_x, gate_y = mos(5.01, UPPER - 0.42, 0.42, 0.5, "top", side)
-    stack(5.01, gate_y, "met2", side)
+    drain_x, vdd_x, gate_y = mos(5.26, UPPER - 0.42, 0.42, 1.0, "top", side)
+    stack(5.26, gate_y, "met2", side)
     rect("li", vdd_x, UPPER - 0.34, TAP_X + 0.145, UPPER - 0.08, side)
 
     drain_x, vdd_x, _ = mos(4.835, top_y - 1.0, 1.0, 0.15, "none", side)

@@ -24,7 +24,7 @@ MONITOR = ROOT / "analog" / "monitor.spice"
 # ------------------------------------------------------------------------------
 
 SIDES = ("uv", "ov")
-REF_TOLERANCE = 1e-6            # V, replica taps against vref at DC
+REF_TOLERANCE = 20e-6           # V, held reference inputs against vref at DC
 
 TIME_STEP = 0.1e-9              # s, as in the trip search
 OVERDRIVE = 1e-3                # V, input, of the timing runs
@@ -114,19 +114,22 @@ divider ratios with the hold network
 .include "{header}"
 .include "{netlist}"
 
+vsupply   vdd       0         dc {{vdd}}
 vrail     rail      0         dc {{vrail}}
 vrefsrc   vref_src  0         dc {{vref}}
 rref      vref_src  vref      1k
 
+* sampling switches closed, ratios read on the held comparator inputs
 xdivider  rail      uv_tap    ov_tap    0                   divider
-xhold     uv_tap    ov_tap    vref      uv_ref    ov_ref    0         hold_network
+xhold     uv_tap    ov_tap    vref      uv_ref    ov_ref    vdd
++         uv_inp    uv_inn    ov_inp    ov_inn    0         hold_network
 
 .control
 op
-let uv_ratio = v(uv_tap) / v(rail)
-let ov_ratio = v(ov_tap) / v(rail)
-let uv_ref_error = v(uv_ref) - v(vref_src)
-let ov_ref_error = v(ov_ref) - v(vref_src)
+let uv_ratio = v(uv_inp) / v(rail)
+let ov_ratio = v(ov_inp) / v(rail)
+let uv_ref_error = v(uv_inn) - v(vref_src)
+let ov_ref_error = v(ov_inn) - v(vref_src)
 print uv_ratio ov_ratio uv_ref_error ov_ref_error
 .endc
 .end
@@ -137,7 +140,7 @@ print uv_ratio ov_ratio uv_ref_error ov_ref_error
 class Divider:
     uv_ratio: float
     ov_ratio: float
-    uv_ref_error: float     # V, uv_ref minus vref
+    uv_ref_error: float     # V, uv_inn minus vref
     ov_ref_error: float
     cpu_s: float
 
@@ -145,6 +148,9 @@ class Divider:
         return getattr(self, f"{side}_ratio")
 
 
+# The sampling switches' junction leakage pulls each held input a little at
+# 125 C (uv_inn 1.9 uV below vref at fast), so the tolerance is 20 uV: a
+# miswired replica is off by millivolts.
 def divider(corner):
     names = ("uv_ratio", "ov_ratio", "uv_ref_error", "ov_ref_error")
     text = fill(DIVIDER_DECK, corner.header, corner.netlist)
@@ -153,7 +159,7 @@ def divider(corner):
     for side in SIDES:
         error = getattr(result, f"{side}_ref_error")
         if abs(error) > REF_TOLERANCE:
-            raise BlockError(f"divider: {side}_ref sits {error * 1e3:.4f} mV from vref")
+            raise BlockError(f"divider: {side}_inn sits {error * 1e3:.4f} mV from vref")
     return result
 
 # ------------------------------------------------------------------------------
@@ -174,9 +180,10 @@ vwave     vdd       vdd_base  pulse(0 0 0 1n 1n 99n 200n)
 vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
 rclk      clk_src   clk_in    1k
 
-xclock    clk_in    clk       clk_n     clk_logic  vdd  0   clock_buffer
+xclock    clk_in    clk       clk_n     sample    clk_logic  vdd  0   clock_buffer
 cw_clk    clk       0         10f
 cw_clk_n  clk_n     0         10f
+cw_sample sample    0         10f
 clogic    clk_logic 0         5f
 
 * ------------------------------------------------------------------------------
@@ -196,54 +203,82 @@ cw_outn   outn      0         2f
 xlatch    outn      outp      q         q_n        vdd     0       sr_latch
 cq        q         0         5f
 
-vother    other_ref 0         dc {{vref}}
-xother    other_ref other_ref clk       clk_n      other_p other_n vdd  0   comparator
+xother    other_inp other_inn clk       clk_n      other_p other_n vdd  0   comparator
 
 {control}
 .end
 """
 
-# 1 kohm from ideal sources keeps the pair's own kick off the inputs, so the
-# offset is the comparator's alone.
-STEADY_INPUTS = """\
+# Both comparators take their inputs through the cells' own hold network, as
+# in the monitor, so each input is a sampling switch and a held capacitor and
+# the sample phase carries its four switch gates. Its ladder nodes sit 1 kohm
+# from ideal sources instead of on the ladder, so no other charge reaches
+# them: the offset is that of the comparator with its own held inputs, and
+# the kick term carries the rest of the network. The replica ladder's three
+# nodes are all driven from ref_src, so it carries no current.
+HELD_INPUTS = """\
 vcommon   common    0         dc {vref}
 etap      tap_src   common    difference 0  0.5
 eref      ref_src   common    difference 0  -0.5
-rtap      tap_src   inp       1k
-rref      ref_src   inn       1k
-cw_inp    inp       0         10f
-cw_inn    inn       0         10f"""
+rtap      tap_src   tap       1k
+rref      ref_src   ref       1k
+rtap_ov   tap_src   tap_ov    1k
+rref_ov   ref_src   ref_ov    1k
+rref_end  ref_src   ref_end   1k
+cw_tap    tap       0         2f
+cw_ref    ref       0         2f
+cw_tap_ov tap_ov    0         2f
+cw_ref_ov ref_ov    0         2f
+xhold     tap       tap_ov    ref_end   ref       ref_ov    sample
++         {held_p:<9} {held_n:<9} other_inp other_inn 0         hold_network
+cw_held_p {held_p:<9} 0         10f
+cw_held_n {held_n:<9} 0         10f
+cw_oinp   other_inp 0         10f
+cw_oinn   other_inn 0         10f"""
 
-# Tap and reference as recorded in the monitor, forced onto the inputs. The
-# gains select the side that is replayed.
-REPLAY_INPUTS = """\
+STEADY_INPUTS = HELD_INPUTS.format(vref="{vref}", held_p="inp", held_n="inn")
+
+# The held comparator inputs as recorded in the monitor, forced onto the
+# inputs. The hold network stays for its load on the sample phase and for
+# the second comparator; its own held nodes for this side are left aside.
+# The gains select the side that is replayed.
+REPLAY_INPUTS = HELD_INPUTS.format(vref="{vref}", held_p="spare_p", held_n="spare_n") + """
 {sources}
-etap_uv   inp       tap_ov    uv_tap_w   0  1
-etap_ov   tap_ov    tap_diff  ov_tap_w   0  0
-etap      tap_diff  0         difference 0  0.5
-eref_uv   inn       ref_ov    uv_ref_w   0  1
-eref_ov   ref_ov    ref_diff  ov_ref_w   0  0
-eref      ref_diff  0         difference 0  -0.5"""
+einp_uv   inp       inp_ov    uv_inp_w   0  1
+einp_ov   inp_ov    inp_diff  ov_inp_w   0  0
+einp      inp_diff  0         difference 0  0.5
+einn_uv   inn       inn_ov    uv_inn_w   0  1
+einn_ov   inn_ov    inn_diff  ov_inn_w   0  0
+einn      inn_diff  0         difference 0  -0.5"""
 
-# Sets above (outn low, outp high) or below; anything else counts as undecided.
+# The comparator's clock is a pulse that ends before the read, and resets
+# both outputs high, so the decision is read from the latch: above (q high,
+# q_n low) or below; anything else counts as undecided. A last pulse in
+# which neither output fell leaves the latch on an older decision, and
+# counts as late.
 DECIDE = """\
 tran {step} {stop}
 let last = length(time) - 1
 let level = v(vdd)[last]
 let above = 0
 let below = 0
-if v(outn)[last] < {decided} * level
-  if v(outp)[last] > (1 - {decided}) * level
+if v(q)[last] > (1 - {decided}) * level
+  if v(q_n)[last] < {decided} * level
     let above = 1
   end
 end
-if v(outp)[last] < {decided} * level
-  if v(outn)[last] > (1 - {decided}) * level
+if v(q_n)[last] > (1 - {decided}) * level
+  if v(q)[last] < {decided} * level
     let below = 1
   end
 end
 if above + below < 0.5
   let undecided = undecided + 1
+end
+let lower = 0.5 * (v(outp) + v(outn) - abs(v(outp) - v(outn)))
+meas tran last_low min lower from={edge} to={stop}
+if last_low > 0.5 * level
+  let late = late + 1
 end
 destroy all
 """
@@ -304,8 +339,8 @@ let {name}_int_n = {name}_int_n_found
 """
 
 QUIET_WAVE = "0 0 0 1n 1n 99n 200n"
-CHECKS = ["undecided", "bracket_faults"]
-SAVED = ("outp", "outn", "clk_n", "vdd")
+CHECKS = ["undecided", "late", "bracket_faults"]
+SAVED = ("outp", "outn", "q", "q_n", "clk_n", "vdd")
 
 
 def control(blocks, results, saved=SAVED):
@@ -323,7 +358,8 @@ def control(blocks, results, saved=SAVED):
 
 
 def bisection(corner, name, title, supply, centre, half_width, halvings, wave=QUIET_WAVE, cycles=STEP_CYCLES):
-    decide = DECIDE.format(step=number(TIME_STEP), stop=number(corner.decided(cycles)), decided=DECIDED)
+    decide = DECIDE.format(step=number(TIME_STEP), stop=number(corner.decided(cycles)), decided=DECIDED,
+                           edge=number(corner.clock_edge(cycles - 1)))
     return BISECTION.format(title=title, supply=number(supply), wave=wave, name=name, halvings=halvings,
                             low=number(centre - half_width), high=number(centre + half_width), decide=decide)
 
@@ -357,6 +393,8 @@ def run_comparator(corner, bench, text, results):
                            f"the bracket or the comparator decides inverted", run.cpu_s)
     if run.figures["undecided"]:
         raise BlockError(f"{bench}: {run.figures['undecided']:.0f} runs ended with no clear decision")
+    if run.figures["late"]:
+        raise BlockError(f"{bench}: in {run.figures['late']:.0f} runs neither output fell within the last clock pulse")
     return run
 
 # ------------------------------------------------------------------------------
@@ -488,7 +526,7 @@ let uv_mean = 0
 let uv_before = 0
 let ov_mean = 0
 let ov_before = 0
-save v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref)
+save v(xmon.uv_inp) v(xmon.uv_inn) v(xmon.ov_inp) v(xmon.ov_inn)
 {runs}
 setplot const
 print uv_mean uv_before ov_mean ov_before
@@ -500,29 +538,29 @@ KICK_RUN = """\
 * {side} comparator at its trip rail
 alter vrail dc = {rail}
 tran {step} {stop}
-let {side}_gap = v(xmon.{side}_tap) - v(xmon.{side}_ref)
+let {side}_gap = v(xmon.{side}_inp) - v(xmon.{side}_inn)
 meas tran {side}_mean_found avg {side}_gap from={start} to={end}
 meas tran {side}_before_found find {side}_gap at={before}
 let {side}_mean = {side}_mean_found
 let {side}_before = {side}_before_found
-wrdata {record} v(xmon.{side}_tap) v(xmon.{side}_ref)
+wrdata {record} v(xmon.{side}_inp) v(xmon.{side}_inn)
 destroy all
 """
 
 REPLAY_SIDE = """\
-alter @etap_uv[gain] = {uv}
-alter @eref_uv[gain] = {uv}
-alter @etap_ov[gain] = {ov}
-alter @eref_ov[gain] = {ov}
+alter @einp_uv[gain] = {uv}
+alter @einn_uv[gain] = {uv}
+alter @einp_ov[gain] = {ov}
+alter @einn_ov[gain] = {ov}
 """
 
 
 @dataclasses.dataclass
 class SideKick:
     rail: float         # V
-    static: float       # V, tap minus ref at DC, rail * ratio - vref
-    mean: float         # V, mean of tap minus ref over the window
-    before: float       # V, tap minus ref 1 ns before the last clock edge
+    static: float       # V, inp minus inn at DC, rail * ratio - vref
+    mean: float         # V, mean of the held inp minus inn over the window
+    before: float       # V, held inp minus inn 1 ns before the last clock edge
     kick: float         # V, static minus mean
     replayed: float     # V, kick term from the replay, None when not replayed
 
@@ -550,16 +588,16 @@ def first_rails(corner, divided, compared):
 
 
 def read_record(path):
-    """Time, tap and reference from the kick run's wrdata file."""
+    """Time and the held inp and inn from the kick run's wrdata file."""
     try:
-        time, (tap, ref) = read_wrdata(path, 2)
+        time, (held_p, held_n) = read_wrdata(path, 2)
     except WaveError as failure:
         raise BlockError(str(failure)) from None
-    if not (np.all(np.isfinite(tap)) and np.all(np.isfinite(ref))):
+    if not (np.all(np.isfinite(held_p)) and np.all(np.isfinite(held_n))):
         raise BlockError(f"{path} holds a value that is not a number")
     if not np.all(np.diff(time) > 0):
         raise BlockError(f"{path}: time does not rise")
-    return time, tap, ref
+    return time, held_p, held_n
 
 
 def pwl_source(name, node, times, values):
@@ -579,17 +617,18 @@ def pwl_source(name, node, times, values):
 def replay(corner, records, cycles, centres):
     """Difference to add to each side's recorded inputs for the comparator to flip.
 
-    The recorded tap and reference carry everything that the input network
-    and both comparators do to them, common mode included, and drive the
-    comparator bench from ideal sources. At the trip point this difference is
-    zero, so at a nearby rail it is the kick term of the trip equation.
+    The recorded held inputs carry everything that the switches, the input
+    network and both comparators do to them, common mode included, and drive
+    the comparator bench from ideal sources. At the trip point this
+    difference is zero, so at a nearby rail it is the kick term of the trip
+    equation.
     """
     sources = []
-    for side, (times, tap, ref) in records.items():
+    for side, (times, held_p, held_n) in records.items():
         keep = times <= corner.decided(cycles) + 1e-9
-        sources.append(pwl_source(f"b{side}_tap", f"{side}_tap_w", times[keep], tap[keep]))
-        sources.append(pwl_source(f"b{side}_ref", f"{side}_ref_w", times[keep], ref[keep]))
-    inputs = REPLAY_INPUTS.format(sources="\n".join(sources))
+        sources.append(pwl_source(f"b{side}_inp", f"{side}_inp_w", times[keep], held_p[keep]))
+        sources.append(pwl_source(f"b{side}_inn", f"{side}_inn_w", times[keep], held_n[keep]))
+    inputs = REPLAY_INPUTS.format(vref=number(corner.vref), sources="\n".join(sources))
     results = [f"{side}_replayed" for side in records]
 
     def search(half_width, halvings):
@@ -616,9 +655,9 @@ def kick(corner, divided, compared, rails=None, monitor=MONITOR, cycles=CYCLES, 
 
     rails defaults to the trip points of the equation without the kick, so
     the other comparator decides with the input difference it has there.
-    The kick is the mean of tap minus reference over the window from the
+    The kick is the mean of the held inp minus inn over the window from the
     tail switching to the decision, against its DC value. With replayed, the
-    recorded inputs are also replayed into the comparator bench.
+    recorded held inputs are also replayed into the comparator bench.
     """
     rails = first_rails(corner, divided, compared) if rails is None else rails
     if not Path(monitor).is_file():

@@ -6,8 +6,10 @@
 ngspice has no periodic noise analysis, so the comparator's share is the
 input stage's .noise at its integration bias, integrated over the band that
 the integration time sets. The input network's share is the noise of the
-ladder resistors on the hold capacitors and the comparator inputs, which the
-sampling decision sees in full (kT/C of each input node).
+ladder resistors and the sampling switches on the held comparator inputs.
+The switches open before the tails turn on, so each decision sees the noise
+frozen on the held capacitors at that moment: the kT/C of the closed network
+on each held input, which .noise gives with the switches closed.
 """
 
 import dataclasses
@@ -172,12 +174,13 @@ noise of the input network at the comparator inputs
 .include "{netlist}"
 .include "{monitor}"
 
-* clock held high, so both input pairs are on as during integration
+* Clock held low: the sampling switches are closed and the tails off, as at
+* the moment the switches open and freeze the tracked noise on the held inputs.
 vsupply   vdd       0         {{vdd}}
 vrail     rail      0         dc {rail} ac 1
 vrefsrc   vref_src  0         {{vref}}
 rref      vref_src  vref      1k
-vclk      clk_in    0         {{vdd}}
+vclk      clk_in    0         0
 xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
 cuv       above_uv   0  5f
 cov       above_ov   0  5f
@@ -185,7 +188,7 @@ clogic    clk_logic  0  5f
 
 .control
 set num_threads=1
-noise v(xmon.{side}_tap, xmon.{side}_ref) vrail dec {points} {low} {high}
+noise v(xmon.{side}_inp, xmon.{side}_inn) vrail dec {points} {low} {high}
 setplot noise1
 wrdata {spectrum} onoise_spectrum
 .endc
@@ -216,7 +219,7 @@ def stage_noise(run, header, netlist, bias, window, fclk):
 
 
 def network_noise(run, header, netlist, monitor, side, rail):
-    """rms noise of tap minus reference at one comparator's inputs, whole band."""
+    """rms noise of the held inp minus inn of one comparator, switches closed, whole band."""
     low, high = NETWORK_BAND
     spectrum = f"network_noise_{side}.txt"
     deck = NETWORK_DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),

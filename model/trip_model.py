@@ -12,9 +12,14 @@ supply sensitivity from the comparator with its clock buffer and latch load,
 and the kick from the whole input network with both comparators clocked at
 the trip rail. The comparator weighs its inputs mostly in the last third of
 the integration window, so the kick term comes from replaying the recorded
-tap and reference into the comparator, and the plain mean over the window is
-printed beside it. The same run searches the transistor trip points of the
-whole monitor (nominal sample, quiet supply) and prints the difference.
+held comparator inputs into the comparator, and the plain mean over the
+window is printed beside it. The same run searches the transistor trip
+points of the whole monitor (nominal sample, quiet supply) and prints the
+difference.
+
+The supply term is evaluated at the trip bench's worst edge positions for
+the corner, with the larger of the rising and falling wave, so that it
+compares directly with that bench's supply shift.
 """
 
 import argparse
@@ -31,6 +36,7 @@ from . import blocks, noise
 from .spice import BlockError, run_deck
 
 WAVE_STEP = trip_bench.WAVE_STEP        # V, the trip bench's supply square wave
+KICK_REPEAT = 0.001                     # V, rail, model trip to kick rail beyond which the kick is recorded again
 
 
 # ------------------------------------------------------------------------------
@@ -49,6 +55,11 @@ def replayed_kick(difference, offset, static):
     brings the effective input to its offset: static - kick + difference = offset.
     """
     return difference - offset + static
+
+
+def supply_term(sensitivity, supply_change, ratio):
+    """Rail-referred trip shift in V that the supply term alone gives."""
+    return trip_point(0.0, 0.0, 0.0, sensitivity, supply_change, ratio)
 
 
 def larger(first, second):
@@ -80,12 +91,47 @@ def transistor_trips(folder, header, netlist, monitor, conditions):
 # Model
 # ------------------------------------------------------------------------------
 
+def edge_positions(corner_name):
+    """The trip bench's supply-edge fraction at this corner: {side: {rising: fraction}}."""
+    try:
+        plan = trip_bench.edge_plan(corner_name)
+    except SimulationError as failure:
+        raise BlockError(str(failure)) from None
+    return {side: {True: plan[side]["rising"][0], False: plan[side]["falling"][0]} for side in blocks.SIDES}
+
+
+def quiet_trips(corner, divided, compared, kicked):
+    """Replayed kick term and quiet trip point of each side: {side: (kick, trip)}."""
+    trips = {}
+    for side in blocks.SIDES:
+        measured, ratio = kicked.side(side), divided.ratio(side)
+        kick = replayed_kick(measured.replayed, compared.offset, measured.static)
+        trips[side] = kick, trip_point(corner.vref, compared.offset, kick, 0.0, 0.0, ratio)
+    return trips
+
+
 def run_model(corner, monitor):
     """Block benches, equations, noise and the transistor trip search; figure lines."""
+    edges = edge_positions(corner.name)
+    positions = sorted({(rising, fraction) for side in edges.values() for rising, fraction in side.items()})
+
     divided = blocks.divider(corner)
     compared = blocks.comparator(corner)
-    supplied = blocks.supply(corner, compared)
+    supplied = blocks.supply(corner, compared, positions)
+
+    # The other comparator's residue, and the comparator's own from earlier
+    # cycles, depend on the decisions taken at the recording rail. When the
+    # kick moves the trip point well away from that rail (11 mV on the OV side
+    # at slow), the kick is recorded and replayed once more at the trip point
+    # found.
     kicked = blocks.kick(corner, divided, compared, monitor=monitor)
+    trips = quiet_trips(corner, divided, compared, kicked)
+    passes = 1
+    if any(abs(trips[side][1] - kicked.side(side).rail) > KICK_REPEAT for side in blocks.SIDES):
+        rails = {side: trips[side][1] for side in blocks.SIDES}
+        kicked = blocks.kick(corner, divided, compared, rails=rails, monitor=monitor)
+        trips = quiet_trips(corner, divided, compared, kicked)
+        passes = 2
     conditions = trip_bench.Conditions(corner.vdd, corner.vref, corner.fclk)
     transistors = transistor_trips(corner.folder, corner.header, corner.netlist, monitor, conditions)
 
@@ -95,28 +141,28 @@ def run_model(corner, monitor):
 
     window = compared.quiet.decision - compared.quiet.tail
     stage = noise.stage_noise(run, corner.header, corner.netlist, compared.integration_bias, window, corner.fclk)
-    rising, falling = supplied.wave(True).sensitivity, supplied.wave(False).sensitivity
 
     lines = []
     out = lines.append
     out(f"offset_mv = {1000 * compared.offset:.4f}")
     out(f"tail_ns = {compared.quiet.tail * 1e9:.3f}")
     out(f"decision_ns = {compared.quiet.decision * 1e9:.3f}")
-    out(f"supply_gain_rising_mv_per_v = {1000 * rising:.3f}")
-    out(f"supply_gain_falling_mv_per_v = {1000 * falling:.3f}")
     out(f"noise_rms = {stage.rms * 1e6:.1f}")
     out(f"noise_band_low_hz = {stage.low:.4g}")
     out(f"noise_band_high_hz = {stage.high:.4g}")
+    out(f"kick_passes = {passes}")
     for name in blocks.SIDES:
         ratio, measured = divided.ratio(name), kicked.side(name)
-        kick = replayed_kick(measured.replayed, compared.offset, measured.static)
-        trip = trip_point(corner.vref, compared.offset, kick, 0.0, 0.0, ratio)
+        kick, trip = trips[name]
         mean_trip = trip_point(corner.vref, compared.offset, measured.kick, 0.0, 0.0, ratio)
-        shift = larger(trip_point(corner.vref, compared.offset, kick, rising, WAVE_STEP, ratio),
-                       trip_point(corner.vref, compared.offset, kick, falling, -WAVE_STEP, ratio)) - trip
+        rising = supplied.wave(True, edges[name][True])
+        falling = supplied.wave(False, edges[name][False])
+        term = larger(supply_term(rising.sensitivity, WAVE_STEP, ratio),
+                      supply_term(falling.sensitivity, -WAVE_STEP, ratio))
         network = noise.network_noise(run, corner.header, corner.netlist, monitor, name, trip)
         nominal = trip_bench.UV_NOMINAL if name == "uv" else trip_bench.OV_NOMINAL
         out(f"{name}_ratio = {ratio:.8f}")
+        out(f"{name}_kick_rail_v = {measured.rail:.6f}")
         out(f"{name}_kick_mean_mv = {1000 * measured.kick:.4f}")
         out(f"{name}_kick_mv = {1000 * kick:.4f}")
         out(f"{name}_model_trip_v = {trip:.6f}")
@@ -124,7 +170,11 @@ def run_model(corner, monitor):
         out(f"{name}_trip_v = {transistors[name]:.6f}")
         out(f"{name}_agreement_mv = {1000 * (trip - transistors[name]):.3f}")
         out(f"{name}_agreement_kick_mean_mv = {1000 * (mean_trip - transistors[name]):.3f}")
-        out(f"{name}_supply_shift_mv = {1000 * shift:.3f}")
+        out(f"{name}_edge_rising_at = {rising.fraction:.2f}")
+        out(f"{name}_edge_falling_at = {falling.fraction:.2f}")
+        out(f"{name}_supply_gain_rising_mv_per_v = {1000 * rising.sensitivity:.3f}")
+        out(f"{name}_supply_gain_falling_mv_per_v = {1000 * falling.sensitivity:.3f}")
+        out(f"{name}_supply_term_mv = {1000 * term:.3f}")
         out(f"{name}_network_noise_uv = {network * 1e6:.1f}")
         out(f"{name}_noise_spread_mv = {1000 * noise.trip_spread(stage.rms, network, ratio):.4f}")
     return lines

@@ -155,3 +155,40 @@ def test_inverted_comparator_raises(tmp_path):
     corner = typical(tmp_path, ideal_cells(tmp_path, 3e-3, 0.04, swapped=True))
     with pytest.raises(BlockError, match="decided the wrong way"):
         blocks.comparator(corner)
+
+
+def test_decision_missing_from_the_last_pulse_raises(tmp_path):
+    # The comparator decides in the first cycle only, so the latch holds a
+    # valid but old decision at the read.
+    path = ideal_cells(tmp_path, 3e-3, 0.04)
+    text = path.read_text().replace("v(vdd) * (1 - v(gate) *", "v(vdd) * (1 - v(gate) * (1 - u(time - 100n)) *")
+    assert text.count("u(time - 100n)") == 2
+    path.write_text(text)
+    corner = typical(tmp_path, path)
+    deck = blocks.comparator_deck(corner, [blocks.bisection(corner, "offset", "offset", VDD, 0.0, blocks.BRACKET, 2)],
+                                  ["offset"])
+    with pytest.raises(BlockError, match="neither output fell"):
+        blocks.run_comparator(corner, "late", deck, ["offset"])
+
+
+def test_divider_reads_the_held_inputs(tmp_path):
+    # The hold network's held UV and OV tap outputs swapped: the ladder nodes
+    # are unchanged, so only a deck that reads the held inputs sees the swap.
+    path = ideal_cells(tmp_path, 3e-3, 0.04)
+    ports = "sample uv_inp uv_inn ov_inp ov_inn vss"
+    text = path.read_text()
+    assert text.count(ports) == 1
+    path.write_text(text.replace(ports, "sample ov_inp uv_inn uv_inp ov_inn vss"))
+    divided = blocks.divider(typical(tmp_path, path))
+    assert divided.uv_ratio == pytest.approx(76 / 133, abs=1e-5)
+    assert divided.ov_ratio == pytest.approx(84 / 133, abs=1e-5)
+
+
+def test_miswired_replica_raises(tmp_path):
+    path = ideal_cells(tmp_path, 3e-3, 0.04)
+    wire = "r3       ov_ref   vref     76k"
+    text = path.read_text()
+    assert text.count(wire) == 1
+    path.write_text(text.replace(wire, "r3       ov_ref   vss      76k"))
+    with pytest.raises(BlockError, match="uv_inn sits"):
+        blocks.divider(typical(tmp_path, path))

@@ -4,8 +4,9 @@
 
 * Test stand-in for the block benches only, never part of the IP. The cells
 * keep the real names and ports. The comparator draws no input current and
-* flips at exactly offset + supply_gain * (v(vdd) - vdd), so the answers are
-* known: trip (vref + offset + supply_gain * dV) * 133/84 and * 133/76, no kick.
+* flips at exactly offset + supply_gain * (v(vdd) - vdd), and the held inputs
+* keep their sampled values, so the answers are known: trip
+* (vref + offset + supply_gain * dV) * 133/84 and * 133/76, no kick.
 .param offset=3m supply_gain=0.04
 
 * ------------------------------------------------------------------------------
@@ -18,28 +19,44 @@ r2       uv_tap   ov_tap   8k
 r3       ov_tap   vss      76k
 .ends divider
 
-.subckt hold_network uv_tap ov_tap vref uv_ref ov_ref vss
+.subckt hold_network uv_tap ov_tap vref uv_ref ov_ref sample uv_inp uv_inn ov_inp ov_inn vss
 r1       vref     uv_ref   49k
 r2       uv_ref   ov_ref   8k
 r3       ov_ref   vref     76k
-cuv_tap  uv_tap   vss      0.12p
-cov_tap  ov_tap   vss      0.12p
-cuv_ref  uv_ref   vss      0.12p
-cov_ref  ov_ref   vss      0.12p
+* Sampling switches as B-source conductances, 100 ohm closed. ngspice's own
+* switch (S) is open in .ac and .noise whatever its control, and would leave
+* the held inputs floating in the network noise run.
+buv_inp  uv_tap   uv_inp   i = (v(uv_tap) - v(uv_inp)) * closed(v(sample))
+buv_inn  uv_ref   uv_inn   i = (v(uv_ref) - v(uv_inn)) * closed(v(sample))
+bov_inp  ov_tap   ov_inp   i = (v(ov_tap) - v(ov_inp)) * closed(v(sample))
+bov_inn  ov_ref   ov_inn   i = (v(ov_ref) - v(ov_inn)) * closed(v(sample))
+cuv_inp  uv_inp   vss      0.12p
+cuv_inn  uv_inn   vss      0.12p
+cov_inp  ov_inp   vss      0.12p
+cov_inn  ov_inn   vss      0.12p
 .ends hold_network
 
+.func closed(gate) {0.5 * (1 + tanh((gate - 0.9) / 0.02)) / 100 + 1e-12}
+
 * ------------------------------------------------------------------------------
-* Clock buffer, 0.2 ns
+* Clock buffer: 6.9 ns pulse, switches open for 12 ns
 * ------------------------------------------------------------------------------
 
-.subckt clock_buffer clk_in clk clk_n clk_logic vdd vss
-bclk     clk_x    vss   v = v(vdd) * 0.5 * (1 + tanh((v(clk_in) - 0.5 * v(vdd)) / 0.02))
+* The pulse ends when the delayed copy of clk_in crosses half supply
+* (RC ln 2) and the switches close again at 0.7 of the supply (RC ln 3.3).
+* sample has no RC, so it opens 0.2 ns ahead of clk.
+.subckt clock_buffer clk_in clk clk_n sample clk_logic vdd vss
+bfirst   first    vss   v = v(vdd) * 0.5 * (1 + tanh((v(clk_in) - 0.5 * v(vdd)) / 0.02))
+rdelay   first    delayed  10k
+cdelay   delayed  vss   1p
+bclk     clk_x    vss   v = v(first) * 0.5 * (1 - tanh((v(delayed) - 0.5 * v(vdd)) / 0.02))
 bclk_n   clk_n_x  vss   v = v(vdd) - v(clk_x)
 rclk     clk_x    clk   1k
 rclk_n   clk_n_x  clk_n 1k
 cclk     clk      vss   0.2p
 cclk_n   clk_n    vss   0.2p
-blogic   clk_logic vss  v = v(clk_n)
+bsample  sample   vss   v = v(vdd) - v(first) * 0.5 * (1 - tanh((v(delayed) - 0.7 * v(vdd)) / 0.02))
+blogic   clk_logic vss  v = v(vdd) - v(first)
 .ends clock_buffer
 
 * ------------------------------------------------------------------------------
