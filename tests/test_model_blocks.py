@@ -171,24 +171,25 @@ def test_decision_missing_from_the_last_pulse_raises(tmp_path):
         blocks.run_comparator(corner, "late", deck, ["offset"])
 
 
+def edited_cells(folder, old, new):
+    """The ideal cells with one line changed, which must occur exactly once."""
+    path = ideal_cells(folder, 3e-3, 0.04)
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def test_divider_reads_the_held_inputs(tmp_path):
     # The hold network's held UV and OV tap outputs swapped: the ladder nodes
     # are unchanged, so only a deck that reads the held inputs sees the swap.
-    path = ideal_cells(tmp_path, 3e-3, 0.04)
-    ports = "sample uv_inp uv_inn ov_inp ov_inn vss"
-    text = path.read_text()
-    assert text.count(ports) == 1
-    path.write_text(text.replace(ports, "sample ov_inp uv_inn uv_inp ov_inn vss"))
+    path = edited_cells(tmp_path, "sample uv_inp uv_inn ov_inp ov_inn vss", "sample ov_inp uv_inn uv_inp ov_inn vss")
     divided = blocks.divider(typical(tmp_path, path))
     assert divided.uv_ratio == pytest.approx(76 / 133, abs=1e-5)
     assert divided.ov_ratio == pytest.approx(84 / 133, abs=1e-5)
 
 
 def test_miswired_replica_raises(tmp_path):
-    path = ideal_cells(tmp_path, 3e-3, 0.04)
-    wire = "r3       ov_ref   vref     76k"
-    text = path.read_text()
-    assert text.count(wire) == 1
-    path.write_text(text.replace(wire, "r3       ov_ref   vss      76k"))
+    path = edited_cells(tmp_path, "r3       ov_ref   vref     76k", "r3       ov_ref   vss      76k")
     with pytest.raises(BlockError, match="uv_inn sits"):
         blocks.divider(typical(tmp_path, path))
