@@ -213,6 +213,48 @@ tail over a cycle, in V below ground and above vdd. The stretch decision
 time is still missed at ss_cold_passives_low, by 0.12 ns (6.69 ns before),
 and the OV kick residue at ff_hot_passives_high, 2.09 mV against 2 mV.
 
+4.2 Sampled inputs
+------------------
+
+The sampled inputs, the re-centred comparator and the 1.41 um resistor unit
+(design notes 4.7 and 6) came next. The decision, taps, kick and current
+benches were run again at the four crossings on commit 6ea70b6 with ``signoff sim
+crossings/crossings.toml decision taps kick current --corner
+ff_hot_low_supply,ss_hot_high_supply,ss_cold_passives_low,ff_hot_passives_high``,
+extracted. The first table gives the comparator and the input network.
+
+=========================  ==========  ===============  ==========  ==========
+Crossing                   decision    lowest, highest  tau         tap lag
+=========================  ==========  ===============  ==========  ==========
+ff_hot_low_supply          2.713 ns    -0.035, +0.070   24.1 ns     22.4 ns
+ss_hot_high_supply         2.645 ns    -0.029, +0.078   40.0 ns     37.4 ns
+ss_cold_passives_low       7.173 ns    -0.044, +0.057   22.8 ns     18.7 ns
+ff_hot_passives_high       1.905 ns    -0.033, +0.080   40.2 ns     38.0 ns
+=========================  ==========  ===============  ==========  ==========
+
+The second table gives the kick bench's residues and decision gaps, the vref
+pin's swing and the analog current.
+
+=========================  ===============  ===============  ==========  ==========
+Crossing                   residue uv, ov   gap uv, ov       vref pin    current
+=========================  ===============  ===============  ==========  ==========
+ff_hot_low_supply          0.038, 0.099 mV  0.038, 0.092 mV  0.72 mV     11.74 uA
+ss_hot_high_supply         -0.007, 0.049    -0.006, 0.046    0.26 mV     13.03 uA
+ss_cold_passives_low       0.007, 0.039     0.007, 0.038     0.20 mV     8.88 uA
+ff_hot_passives_high       -0.012, 0.078    -0.008, 0.072    0.40 mV     15.10 uA
+=========================  ===============  ===============  ==========  ==========
+
+Every row is met except the stretch decision time, 7.17 ns at
+ss_cold_passives_low against 5 ns, which is missed at slow as well and
+listed in signoff/pending. The OV kick residue, missed here before, is now
+below 0.1 mV. The pulse at ss_cold_passives_low is the shortest against the
+decision that it must hold (design notes 6.3). The tap time constant, 40.2 ns
+at ff_hot_passives_high, is inside its 50 ns limit and at the 40 ns budget
+that holds at the sign-off corners. The current is stated at typical only.
+The window bench was run at the four crossings in the same way (``signoff
+sim crossings/crossings.toml window``): 0 wrong PGOOD states and 20 filter
+clock edges in the first 20 cycles at each of them.
+
 5. First run, schematic comparator
 ==================================
 

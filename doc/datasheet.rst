@@ -16,30 +16,51 @@ divides the rail onto two taps, each equal to the 0.6 V reference exactly at
 its trip point (84/133 = 0.6/0.95 and 76/133 = 0.6/1.05). Two double-tail
 dynamic comparators compare each tap with the reference on every rising edge
 of a 10 MHz clock. The reference reaches them through a replica of the
-ladder with the same 0.12 pF hold capacitors, so the kick of each input pair
-and any supply step land as common mode on both inputs. Cross-coupled NAND
-latches hold each decision, and a synchronous deglitch filter deasserts
+ladder, so both inputs of a comparator see the same impedance. Every
+comparator input is sampled onto its own 0.11 pF hold capacitor through an
+NMOS switch, which opens just before the comparator's tails turn on and
+closes after its reset. The kick of the input pairs therefore lands on the
+isolated held nodes, alike on both inputs of a comparator, and only its
+common-mode remainder reaches the ladder and the reference pin. Cross-coupled
+NAND latches hold each decision, and a synchronous deglitch filter deasserts
 PGOOD on the 4th consecutive out-of-window sample and asserts it on the 8th
 consecutive in-window sample.
 
 .. code-block:: text
 
     rail --49u--+-- uv_tap --8u--+-- ov_tap --76u-- vss     divider, 133 res_high_po units
-                C                C                          hold capacitors, 0.12 pF
     vref --49u--+-- uv_ref --8u--+-- ov_ref --76u-- vref    replica ladder, no DC current
-                C                C
 
-    uv_tap, uv_ref --> comparator --> sr_latch --> above_uv --+
-    ov_tap, ov_ref --> comparator --> sr_latch --> above_ov --+--> deglitch --> PGOOD
-    clk_in --> clock_buffer --> clk, clk_n (comparators), clk_logic (deglitch)
+    uv_tap, uv_ref --S--+--C-- uv_inp, uv_inn --> comparator --> sr_latch --> above_uv --+
+    ov_tap, ov_ref --S--+--C-- ov_inp, ov_inn --> comparator --> sr_latch --> above_ov --+
+                                                                         deglitch --> PGOOD
+    clk_in --> clock_buffer --> clk, clk_n (pulse), sample (switches S), clk_logic
+
+    S: nfet_01v8_lvt, 0.42 um by 0.15 um      C: cap_mim_m3_1, 0.11 pF
+    u: res_high_po_1p41, l = 8.62 um, 2.26 kohm at tt
+
+The clock buffer turns each rising edge of clk_in into a comparator pulse
+timed by one RC section of the kit's resistor and MIM capacitor. The
+sampling phase falls 0.2 ns to 0.3 ns ahead of the tails and rises 0.6 ns to
+1.7 ns after the integration nodes have been reset. The table gives the
+timing (extracted, a copy of the kick deck with the buffer's nodes saved,
+design notes 6.1).
+
+=============================  =======  =======  =======  ================================
+Figure                         tt       slow     fast     ss, 1.62 V, -40 C, passives low
+=============================  =======  =======  =======  ================================
+comparator pulse               10.0 ns  15.8 ns  7.2 ns   9.8 ns
+switches open                  11.9 ns  18.6 ns  8.6 ns   11.9 ns
+=============================  =======  =======  =======  ================================
 
 The comparator is drawn (layout/comparator.py) with its input pair in
 two-dimensional common centroid. Every figure below names the run that made
 it and its source:
 
 - extracted: a transistor-level run in which the comparator is simulated from
-  its layout extraction (capacitance only) and the divider, hold network,
-  clock buffer and latches from their schematics with estimated wire loads;
+  its layout extraction (capacitance only) and the divider, hold network
+  with its switches, clock buffer and latches from their schematics with
+  estimated wire loads;
 - schematic: every block from its schematic;
 - model: model/trip_model.py, whose parameters come from block benches that
   it runs on the extracted comparator at the same corner;
@@ -47,7 +68,7 @@ it and its source:
 
 Unless named otherwise, the runs are ``signoff run
 signoff/samara_watch.toml`` and ``signoff run signoff/comparator.toml`` of
-CI on a clean clone of commit 41665f1, with 20 fixed-seed mismatch samples
+CI on a clean clone of commit ce549ea, with 20 fixed-seed mismatch samples
 at each corner for the trip rows.
 
 .. image:: comparator_layout.png
@@ -109,13 +130,14 @@ mean and -/+ 3 sigma of the mismatch run with divider mismatch included
 ==========================  ===============  ===============  ===============  =======
 Figure                      tt               slow             fast             Limit
 ==========================  ===============  ===============  ===============  =======
-UV trip error               -1.71 .. +1.50%  -1.80 .. +1.41%  -1.94 .. +1.73%  2.5%
-OV trip error               -1.21 .. +1.13%  -1.07 .. +1.31%  -1.55 .. +1.36%  2.5%
+UV trip error               -1.47 .. +1.36%  -1.47 .. +1.45%  -1.61 .. +1.32%  2.5%
+OV trip error               -1.30 .. +1.36%  -1.25 .. +1.30%  -1.54 .. +1.58%  2.5%
 ==========================  ===============  ===============  ===============  =======
 
-``make mismatch-200`` ran the trip bench on 200 samples at tt on the
-schematic of an earlier comparator (commit b73a456, before design notes
-4.6): UV -1.44 .. +1.24%, OV -1.57 .. +1.31%.
+``make mismatch-200`` ran the trip bench on 200 samples at fast (commit
+6ea70b6, extracted): UV -1.65 .. +1.66%, OV -1.71 .. +1.66%, with a sigma of
+0.55% and 0.56%. A second fixed draw of 20 samples a corner (``--seed 2``)
+stays within -1.77 .. +1.87%.
 
 .. image:: trip_error.png
    :alt: trip error over corners and samples
@@ -130,19 +152,22 @@ Figure                          tt          slow        fast        Limit
 ==============================  ==========  ==========  ==========  ========
 tap ratio, UV                   0.631579    0.631579    0.631579
 tap ratio, OV                   0.571429    0.571429    0.571429
-comparator offset               0.088 mV    0.029 mV    0.303 mV
-kick term, UV                   -0.76 mV    -1.05 mV    -1.26 mV
-kick term, OV                   -0.80 mV    +0.25 mV    -1.58 mV
-UV trip, model                  0.94894 V   0.94839 V   0.94848 V
-OV trip, model                  1.04876 V   1.05049 V   1.04776 V
-UV trip, transistors            0.94893 V   0.94815 V   0.94815 V
-OV trip, transistors            1.04873 V   1.05049 V   1.04756 V
-UV trip, model minus trans.     +0.02 mV    +0.24 mV    +0.34 mV    2 mV
-OV trip, model minus trans.     +0.03 mV    -0.00 mV    +0.21 mV    2 mV
+comparator offset               0.068 mV    0.010 mV    0.205 mV
+kick term, UV                   -0.005 mV   +0.044 mV   -0.060 mV
+kick term, OV                   -0.058 mV   -0.139 mV   -0.108 mV
+UV trip, model                  0.95010 V   0.95009 V   0.95023 V
+OV trip, model                  1.05002 V   1.04978 V   1.05017 V
+UV trip, transistors            0.95010 V   0.95010 V   0.95010 V
+OV trip, transistors            1.04990 V   1.04971 V   1.05010 V
+UV trip, model minus trans.     +0.00 mV    -0.01 mV    +0.14 mV    2 mV
+OV trip, model minus trans.     +0.12 mV    +0.07 mV    +0.08 mV    2 mV
 ==============================  ==========  ==========  ==========  ========
 
 The transistor trip points come from the same bisection as the trip bench,
-to 0.2 mV at the rail.
+to 0.2 mV at the rail. The comparator's offset is read with its inputs behind
+the cells' own sampling switches and hold capacitors, so the kick term holds
+only what the network adds; both are a few tens of microvolts now that the
+inputs are sampled.
 
 4.2 Supply rejection
 --------------------
@@ -154,19 +179,20 @@ edge position and direction, largest over 20 samples).
 ====================  =========  =========  =========  ======
 Figure                tt         slow       fast       Limit
 ====================  =========  =========  =========  ======
-UV supply shift       0.66 mV    0.66 mV    1.56 mV    5 mV
-OV supply shift       -0.47 mV   -0.66 mV   -1.56 mV   5 mV
+UV supply shift       0.15 mV    -0.30 mV   0.30 mV    5 mV
+OV supply shift       -0.10 mV   0.50 mV    0.30 mV    5 mV
 ====================  =========  =========  =========  ======
 
-The shift is largest at fast. The comparator alone moves its offset by
-less than 0.05 mV for the same wave (model bench, under 0.5 mV/V), so the
-shift reaches the trip point through the input network and the other
-comparator, not through the comparator's own supply rejection.
+The shift is read in steps of the search, 0.05 mV to 0.2 mV at the rail.
+Over 200 samples at fast no shift exceeds 0.50 mV, and on a second draw of
+20 samples a corner the worst is 0.94 mV (OV, slow, one sample). The
+model's supply term, the comparator alone under the same wave, is 0.015 mV
+to 0.017 mV at the rail at every corner (model bench).
 
 4.3 Supply current
 ------------------
 
-The analog current from vdd and the rail, divider included, is 10.62 uA at
+The analog current from vdd and the rail, divider included, is 10.99 uA at
 tt and 10 MHz (extracted, current bench), against 12 uA. The divider draws
 3.32 uA of it from the rail.
 
@@ -183,7 +209,7 @@ mode (extracted, decision bench).
 =================  =======  =======  =======  ==================
 Figure             tt       slow     fast     Limit
 =================  =======  =======  =======  ==================
-decision time      1.93 ns  4.68 ns  1.39 ns  10 ns (stretch 5)
+decision time      2.80 ns  7.27 ns  1.92 ns  10 ns (stretch 5)
 =================  =======  =======  =======  ==================
 
 .. image:: decision_time.png
@@ -199,19 +225,22 @@ the ramp, worst of five clock phases (extracted, step bench).
 =============  ============  ============  ============  ========
 Figure         tt            slow          fast          Limit
 =============  ============  ============  ============  ========
-UV deassert    5.22          5.27          5.16          6
-OV deassert    5.24          5.30          5.19          6
-UV reassert    9.11          9.12          9.11          12
-OV reassert    9.11          9.12          9.11          12
+UV deassert    5.25          5.30          5.21          6
+OV deassert    5.28          5.34          5.23          6
+UV reassert    9.25          9.30          9.21          12
+OV reassert    9.28          9.35          9.23          12
 =============  ============  ============  ============  ========
 
 .. image:: pgood_step.png
    :alt: PGOOD against the rail for a step out of the window and back
 
 A 30 mV peak-to-peak, 1 MHz ripple on a 1.00 V rail deasserts PGOOD no time
-over 100 ripple cycles at every corner (extracted, ripple bench). The later
-tap reaches 63% of a rail step from 1.00 V to 1.05 V in 27.0 ns at tt,
-33.9 ns at slow and 21.9 ns at fast (extracted, taps bench), against 50 ns.
+over 100 ripple cycles at every corner (extracted, ripple bench). With the
+clock held low, so that the switches stay closed, the later held input
+reaches 63% of a rail step from 1.00 V to 1.05 V in 29.8 ns at tt, 38.1 ns at
+slow and 23.8 ns at fast, against 50 ns. With the clock running, the held
+input's error falls each cycle as a time constant of 28.0 ns, 38.0 ns and
+21.8 ns would give (clocked tap lag, taps bench, extracted).
 
 5.3 Filter timing
 -----------------
@@ -238,21 +267,22 @@ instead. The comparator's input-referred noise is the .noise of its input
 stage (the drawn pair and tail, drains held at their mean level over the
 integration window), integrated from fclk/1000 to 1/(2 T), where T is the
 integration window from the tail switching to the decision. The input
-network's noise is the .noise of tap minus reference at each comparator over
-the whole band, which is the kT/C of both inputs with the ladder's resistors.
-Both are estimates (model).
+network's noise is the .noise of the two held inputs' difference at each
+comparator with the switches closed, over the whole band, which is the kT/C
+of both inputs with the ladder's resistors; the switches freeze it when they
+open. Both are estimates (model).
 
 =======================================  =========  =========  =========  ==============
 Figure                                   tt         slow       fast       Limit
 =======================================  =========  =========  =========  ==============
-comparator input-referred noise, rms     138 uV     107 uV     185 uV     300 uV stretch
-upper band edge 1/(2 T)                  339 MHz    141 MHz    504 MHz
-input network, each comparator, rms      207 uV     179 uV     247 uV
-UV trip spread at the rail, rms          0.39 mV    0.33 mV    0.49 mV
-OV trip spread at the rail, rms          0.44 mV    0.36 mV    0.54 mV
+comparator input-referred noise, rms     126 uV     89 uV      171 uV     300 uV stretch
+upper band edge 1/(2 T)                  209 MHz    72 MHz     329 MHz
+input network, each comparator, rms      228 uV     188 uV     275 uV
+UV trip spread at the rail, rms          0.41 mV    0.33 mV    0.51 mV
+OV trip spread at the rail, rms          0.46 mV    0.36 mV    0.57 mV
 =======================================  =========  =========  =========  ==============
 
-A 3 sigma noise spread of 1.6 mV at the rail (OV, fast) is 0.15% of the
+A 3 sigma noise spread of 1.7 mV at the rail (OV, fast) is 0.16% of the
 trip point, inside the margin left by the mismatch figures of section 4.1.
 The integration window T of the model's comparator bench, whose inputs come
 from 1 kohm, is shorter than the decision time of section 5.1, whose inputs
@@ -261,17 +291,27 @@ come through the ladder's impedance.
 7. Reference-pin disturbance
 ============================
 
-The kick of the input pairs is common mode at each comparator, but it
-reaches the reference pin behind its 1 kohm and the rail source (extracted,
-kick bench, last five of ten cycles with the rail at 0.95 V or 1.05 V). A
-reference shared with the buck's control loop sees this swing.
+While the comparators decide, their inputs are isolated from the ladder.
+What reaches the reference pin behind its 1 kohm and the rail source is the
+common-mode charge that the held inputs keep after each reset, handed to the
+ladder and its replica alike when the switches close (extracted, kick bench,
+last five of ten cycles with the rail at 0.95 V or 1.05 V). A reference
+shared with the buck's control loop sees this swing.
 
 ===============================  =======  =======  =======
 Figure                           tt       slow     fast
 ===============================  =======  =======  =======
-vref pin, peak to peak           6.0 mV   2.5 mV   12.7 mV
-rail source, peak current        5.5 uA   4.1 uA   8.1 uA
+vref pin, peak to peak           0.33 mV  0.06 mV  0.81 mV
+uv_tap, peak to peak             34 mV    10 mV    75 mV
+held input after reset           +32 mV   +0.8 mV  +93 mV
+held difference after reset      -0.7 uV  -0.2 uV  -3.8 uV
+rail source, peak current        3.6 uA   3.2 uA   3.9 uA
 ===============================  =======  =======  =======
+
+The held-input rows give the tap input's level, and the worse side's
+difference of tap and reference input, when the switches close, against
+their levels when the switches opened. Before the inputs were sampled the
+vref pin moved by 12.7 mV at fast.
 
 8. Area
 =======
@@ -284,11 +324,12 @@ pitch named in the table, and is not a layout.
 Block                      Area               Basis
 =========================  =================  ============================================================
 two comparators            1212 um2           2 x 606 um2, drawn (layout)
-divider and replica        4900 um2           266 res_high_po units of 1 um by 5.8 um at a 2.2 um by 8.4 um pitch, estimate
-hold capacitors            310 um2            4 cap_mim_m3_1 of 7.6 um square at 8.8 um pitch, estimate
-clock buffer and latches   60 um2             about ten inverters and NAND2 of standard-cell size, estimate
+divider and replica        9200 um2           266 res_high_po units of 1.41 um by 8.62 um at a 2.6 um by 13.3 um pitch, estimate
+hold capacitors            280 um2            4 cap_mim_m3_1 of 7.2 um square at 8.4 um pitch, estimate
+sampling switches          10 um2             4 minimum nfet_01v8_lvt, estimate
+clock buffer and latches   150 um2            about twelve gates of standard-cell size, and the pulse delay's 200 um resistor and 16 um2 capacitor, estimate
 deglitch filter            3025 um2           die of the routed filter, 16% of its core used (flow)
-total                      about 9500 um2     estimate
+total                      about 13900 um2    estimate
 =========================  =================  ============================================================
 
 The hold capacitors can sit above the ladder on metal 3, which would take
@@ -297,18 +338,17 @@ their area off the total.
 9. Open rows
 ============
 
-Every limit of the specification is met at every corner except the rows
-below, which stay listed in signoff/pending.
+Every limit of the specification is met at every corner. The one open item,
+listed in signoff/pending, is a stretch row.
 
 ===========================================  ====================  ========================================
 Row                                          Result                Reason
 ===========================================  ====================  ========================================
-kick residue, OV, 1 ns before the decision   2.22 mV at fast       own row of 2 mV, three attempts failed
-decision time, stretch, at a crossing        5.12 ns               ss, 1.62 V, -40 C, passives low
+decision time, stretch                       7.27 ns at slow       the comparator is centred on supply
+                                                                   rejection, which ranks above it
 ===========================================  ====================  ========================================
 
-The model's kick term for the OV side at fast is -1.58 mV, within the 2 mV
-systematic budget. The residue row reads tap minus reference before the
-edge, where the comparator does not listen. The stretch decision time is met
-at the three sign-off corners and missed at the slow and cold crossing with
-low passives (doc/crossings.rst).
+The stretch decision time was met at slow (4.68 ns) by the comparator
+changes of design notes 4.6, which raised the supply shift to 1.56 mV at
+fast on the CI seed. Design notes 4.7 undid them for a shift below 0.7 mV,
+and the sampled inputs added the rest (design notes 6.1).

@@ -161,11 +161,14 @@ Three attempts, each the kick deck at fast on a copy:
    2.10 mV; the smaller kick is lost to the slower recovery (tap time
    constant 40.2 ns at slow).
 
-None is kept. The row stays in signoff/pending with 2.11 mV. A fix at the
-cause has to stop the other comparator's differential charge from reaching
-the tap: separate ladders for the two taps (twice the divider current, past
-the analog current limit at the present resistance), or time-interleaved
-decisions of the two comparators. The trip rows themselves are measured
+None was kept, and the row stayed in signoff/pending with 2.11 mV. A fix at
+the cause has to stop the other comparator's differential charge from
+reaching the tap: separate ladders for the two taps (twice the divider
+current, past the analog current limit at the present resistance),
+time-interleaved decisions of the two comparators, or inputs that are
+sampled and isolated from the ladder while the comparators decide. The last
+was built (section 6), and the residue is now below 0.11 mV at every
+corner. The trip rows themselves are measured
 with both comparators clocked on the shared ladder, so the effect is inside
 their figures.
 
@@ -414,6 +417,137 @@ slow and fast every node stays between -0.11 V (foot_p at slow) and vdd +
 0.04 V, and no node floats: common returns to vdd and the integration nodes
 to ground in every reset.
 
+4.7 Supply rejection restored after the decision-time changes
+-------------------------------------------------------------
+Design review R5 found that the changes of 4.6 raised the supply shift. Each
+candidate below was drawn, extracted and searched on the same ten samples of
+seed 2 at fast (``signoff sim signoff/samara_watch.toml trip --corner fast
+--samples 10 --seed 2 -j 4``), with the li drain strips of 4.6 kept in all
+of them. The table gives the worst supply shift of the ten samples, the trip
+error mean -/+ 3 sigma and the decision time at slow of ``signoff run
+signoff/comparator.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - UV shift
+     - OV shift
+     - UV error
+     - OV error
+     - decision, slow
+   * - as 4.6 (pair tail 0.65 um, latch-stage tail 1 um, pull-ups L = 0.5 um)
+     - 1.69 mV
+     - 1.22 mV
+     - -2.59%
+     - -1.75%
+     - 4.68 ns
+   * - pair tail back at 0.5 um
+     - 1.22 mV
+     - 0.84 mV
+     - -2.45%
+     - -1.74%
+     - not run
+   * - latch-stage tail and hold back at 0.42 um, pull-ups at L = 1 um
+     - 1.03 mV
+     - 0.66 mV
+     - -2.33%
+     - -2.13%
+     - not run
+   * - both reverted (comparator before 4.6, li strips kept)
+     - 0.66 mV
+     - 0.47 mV
+     - -2.28%
+     - -2.15%
+     - 5.83 ns
+   * - both reverted, pair tail 0.42 um (kept)
+     - 0.47 mV
+     - 0.47 mV
+     - -2.24%
+     - -2.15%
+     - 6.42 ns
+   * - both reverted, pair tail 0.5 um at L = 0.3 um
+     - 0.47 mV
+     - 0.28 mV
+     - -2.27%
+     - -2.00%
+     - 8.32 ns
+
+Both changes raise the shift, the latch-stage tail and pull-ups somewhat more
+than the pair tail, and their effects add. A stronger latch stage and a
+stronger pair tail both shorten the integration, so less gain stands between
+the latch stage's response to the supply edge and the input. With both
+reverted the worst sample sits at 0.66 mV, one search step below the 0.7 mV
+budget, so the pair tail went on to the minimum width for more integration
+gain. The longer pair tail rejects a little better but costs 1.9 ns more at
+slow, and was not kept. The search steps are 0.19 mV, so shifts read in
+multiples of about 0.094 mV.
+
+The kept comparator, 20 samples at every corner on the CI seed and on seed 2
+(extracted, ``signoff sim signoff/samara_watch.toml trip --corner CORNER
+--samples 20 [--seed 2]``), still on the unsampled input network and the
+1.0 um resistor unit of commit 6bc665c. One sample takes 76 s of CPU at tt
+and 66 s to 67 s at slow and fast. Section 6.9 gives the same runs on the
+sampled network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - UV shift
+     - OV shift
+     - UV error
+     - OV error
+   * - tt, CI
+     - -0.28 mV
+     - 0.28 mV
+     - -1.69% to +1.39%
+     - -1.60% to +1.55%
+   * - tt, 2
+     - 0.28 mV
+     - 0.28 mV
+     - -1.74% to +1.11%
+     - -1.79% to +1.45%
+   * - slow, CI
+     - 0.47 mV
+     - -0.66 mV
+     - -1.76% to +1.30%
+     - -1.41% to +1.72%
+   * - slow, 2
+     - 0.47 mV
+     - -0.47 mV
+     - -1.80% to +1.07%
+     - -1.60% to +1.68%
+   * - fast, CI
+     - 0.47 mV
+     - 0.47 mV
+     - -1.89% to +1.51%
+     - -1.89% to +1.62%
+   * - fast, 2
+     - 0.47 mV
+     - 0.47 mV
+     - -1.94% to +1.13%
+     - -2.07% to +1.37%
+
+The OV trip error at fast on seed 2 reads -2.07%, past the 2.0% budget
+though within the 2.5% limit. Its nominal sample at fast already sits at
+-0.21% on both the schematic and the extraction, so the mean comes from the
+kick on the unsampled input network and not from the drawing.
+The decision takes 2.69 ns at tt, 6.42 ns at slow and 1.83 ns at fast, so
+the 5 ns stretch row is missed at slow again and stays open, as the ranking
+of supply rejection over the stretch row allows. The area is unchanged at
+605.95 um2.
+
+A copy of the decision deck with int_p, int_n, common, both feet, the
+latch-stage tail and the outputs saved from the third falling clock edge
+through two further cycles (extracted, both signs) stays between -0.10 V
+(the losing side's foot at slow, at the falling clock edge) and vdd + 0.08 V
+(the outputs at fast) at tt, slow and fast. Every node is at the same level
+1 ns before the fourth and the fifth rising edge, and 1 ns before the fourth
+and the fifth falling edge, so none floats. Common ends each reset at
+0.79 V, 1.00 V and 0.39 V at tt, slow and fast, decaying through the cut-off
+pair as in 2.4.
+
 5. Trip model and filter flow
 =============================
 
@@ -487,3 +621,388 @@ error. The replay now widens to -/+40 mV on such a miss, and gives a kick
 term of +268 mV there (``python3 -m model.blocks`` on a patched copy). The
 transistor search of the same run stops as well (UV trip above 0.97 V), and
 the fault is caught by the shorter kick bench (UV residue -36.8 mV at tt).
+
+5.6 The model on sampled inputs
+-------------------------------
+The model now records and replays the held comparator inputs (uv_inp,
+uv_inn, ov_inp and ov_inn), and its comparator bench takes both comparators'
+inputs through the cells' own hold network, with the ladder nodes 1 kohm
+from ideal sources. The offset therefore includes the comparator's own kick
+on its held capacitors, and the kick term carries the rest of the network.
+The clock pulse has ended when the bench reads a decision, so it reads the
+latch, and a run in which neither output fell during the last pulse fails.
+The network noise is .noise of the held inputs' difference with the clock
+held low, because the switches freeze the noise tracked when they open.
+
+On an early sketch of the clock buffer (two RC sections, with the
+comparator of section 4.6) the first pulse after the operating point lifted
+the held inputs to 0.86 V at slow, and the three-cycle search had not
+settled when it read the third decision. The kick recorded at the first
+estimate's rail then left the model 1.54 mV off at slow. The model now
+records and replays the kick a second time at its own trip point when that
+lies more than 1 mV from the recording rail (kick_passes). On the final
+design one pass suffices at every corner.
+
+The CI run of commit ce549ea gives the agreement and the terms below
+(``model`` bench, nominal sample, quiet supply, extracted comparator). The
+supply term is S_vdd times the wave step at the trip bench's edge positions,
+rail-referred; the trip bench's nominal-sample shift beside it comes from
+``signoff sim signoff/samara_watch.toml trip --corner CORNER --samples 0``
+on commit 6ea70b6, the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - UV agreement, model minus transistors
+     - +0.002 mV
+     - -0.012 mV
+     - +0.135 mV
+   * - OV agreement
+     - +0.116 mV
+     - +0.068 mV
+     - +0.075 mV
+   * - UV and OV kick term at the input
+     - -0.005, -0.058 mV
+     - +0.044, -0.139 mV
+     - -0.060, -0.108 mV
+   * - UV supply term, model / trip bench
+     - -0.015 / -0.100 mV
+     - +0.015 / -0.100 mV
+     - -0.015 / +0.100 mV
+   * - OV supply term, model / trip bench
+     - -0.017 / +0.100 mV
+     - +0.017 / +0.300 mV
+     - -0.017 / -0.100 mV
+   * - model bench CPU
+     - 112 s
+     - 127 s
+     - 131 s
+
+The model's supply term differs from the trip bench's shift by 0.08 mV to
+0.12 mV at tt and fast and by 0.12 mV (UV) and 0.28 mV (OV) at slow, within
+one or two steps of the trip search. Before the sampled inputs the trip
+bench read shifts up to 0.7 mV that the model's term did not hold (section
+5.4); with the inputs held, what is left of the shift is of the size of the
+search's resolution, so the comparison can no longer tell the model's term
+from the network's share.
+
+6. Sampled inputs
+=================
+
+Each comparator input is now a 0.11 pF hold capacitor behind a minimum
+low-threshold NMOS switch from its ladder or replica node
+(analog/hold_network.spice). The switches open on the falling edge of
+``sample`` just before the tails turn on, and close again once the reset has
+returned the integration nodes to ground, so the input pairs' kick lands on
+isolated nodes and leaves again with the tail's charge. The clock buffer
+makes the comparator clock a pulse from the rising edge of clk_in and the
+sampling phase around it, both from one RC delay (analog/clock_buffer.spice).
+The figures below come from ``signoff sim signoff/samara_watch.toml BENCH
+--corner CORNER`` on commit 6ea70b6 (extracted comparator) unless named
+otherwise. Phase timings come from a copy of the kick deck with the clock
+buffer's nodes saved, rail at 0.95 V, which is not kept.
+
+6.1 Phase timing
+----------------
+
+The table gives the lead of ``sample`` over clk_n (50% points), the pulse
+width of clk, the time that the switches stay open (``sample`` at half
+supply) and the time from the integration nodes' reset (50 mV) to the
+switches closing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lead
+     - pulse
+     - open
+     - reset to closing
+   * - tt
+     - 0.19 ns
+     - 10.0 ns
+     - 11.9 ns
+     - 1.09 ns
+   * - slow
+     - 0.33 ns
+     - 15.8 ns
+     - 18.6 ns
+     - 1.73 ns
+   * - fast
+     - 0.16 ns
+     - 7.2 ns
+     - 8.6 ns
+     - 0.59 ns
+   * - ss, 1.62 V, -40 C, passives low
+     - 0.33 ns
+     - 9.8 ns
+     - 11.9 ns
+     - 1.18 ns
+
+At the trip rail the UV decision, read from clk_in, took 7.8 ns at slow and
+7.6 ns at the crossing of slow transistors with low passives, inside the
+pulse. The decision bench gives 2.80 ns at tt, 7.27 ns at slow and 1.92 ns at
+fast at 1 mV overdrive, against 10 ns. At slow it was 4.68 ns before section 4.7
+and 6.42 ns after it. The rest of the rise came with the sampled inputs. A
+likely cause, not checked by a separate run, is that the held gates rise
+with the kick during the decision instead of being held down by the ladder,
+which leaves the pair less overdrive at 1.62 V. The 5 ns stretch row is
+missed at slow and stays open.
+
+6.2 Two RC sections drew 4.5 uA
+-------------------------------
+
+The first sketch timed the pulse and the closing of the switches with two RC
+sections of 0.2 pF and 0.05 pF of MIM. The monitor then drew 14.6 uA at tt
+(copy of the kick deck, rail at 0.95 V), against 10.6 uA before. Every RC
+capacitor is charged to vdd and discharged once a cycle, so 0.25 pF costs
+0.25 pF x 1.8 V x 10 MHz = 4.5 uA. The delay now has one 4 um x 4 um
+capacitor (about 40 fF with the resistor's own capacitance) behind a longer
+resistor, and the two gates that read it switch at different levels of the
+same ramp, so the second section is not needed.
+
+6.3 The pulse ended before a slow decision
+------------------------------------------
+
+With a 220 um resistor the pulse lasted 10.7 ns at slow but only 7.6 ns at
+ss, 1.62 V and -40 C with low passives, where the UV decision at the trip
+rail took 7.4 ns. A decision still open when the pulse ends leaves both
+outputs high, so the latch would keep a stale state near the trip point.
+The passives' corners spread an RC delay by 1.7 to 1 between high and low,
+while the decision follows the transistors, so the delay is set for the
+crossing of slow transistors with low passives (9.8 ns pulse, 7.6 ns
+decision) and checked against the 20 ns window at slow with high passives
+(18.6 ns).
+
+6.4 Crowbar current on the slow ramp
+------------------------------------
+
+Lengthening the resistor to 325 um raised the analog current at tt from
+11.29 uA to 11.81 uA (current bench), against the 11.5 uA budget. Both
+gates that read the RC node conduct from both rails while the ramp passes
+between the thresholds, for several nanoseconds a cycle. Their ramp-side
+devices are now 0.5 um long, which cuts that current and lengthens the
+pulse, so the resistor went back to 200 um. The current bench reads
+10.99 uA at tt.
+
+6.5 A standard NMOS switch slowed the taps
+------------------------------------------
+
+With a minimum nfet_01v8 as the switch, the taps bench gave 43.8 ns at slow
+(UV) against 33.9 ns without switches. At ss, -40 C and 1.62 V the switch
+passes 0.63 V with little more than its threshold of overdrive. A 1 um
+nfet_01v8 gave 35.7 ns and a minimum nfet_01v8_lvt 35.5 ns. The
+low-threshold device was kept, because it injects less charge and loads the
+sampling phase less.
+
+6.6 Tap time constant on the 1.41 um unit
+-----------------------------------------
+
+The ladders moved to the characterised 1.41 um res_high_po unit (section
+6.10), whose model carries twice the body capacitance of the 1.0 um unit.
+With the switch, the taps bench then read 40.3 ns at slow against the 40 ns
+budget. The hold capacitors went from 0.12 pF to 0.11 pF (7.2 um square),
+which gives 38.1 ns. The kick residue and the decision gap did not change.
+
+6.7 The residue row no longer saw a missing reference capacitor
+----------------------------------------------------------------
+
+With the hold capacitors on the taps' comparator inputs only (fault
+hold_caps_on_taps_only), the kick bench's residue 1 ns before the tenth
+decision stayed at -0.66 mV at fast, inside its 2 mV row: both held inputs
+return close to their sampled values once the tails turn off, whatever the
+kick did during the decision. The kick bench therefore also prints the mean
+of each comparator's input difference over the first 2 ns of the tenth
+decision, which is what the comparator integrates. Own rows uv_decision_gap
+and ov_decision_gap hold it within 2 mV. Under that fault it reads -338 mV at
+fast, and with the reference inputs wired to the replica nodes (fault
+reference_unsampled) 36 mV to 226 mV. The design reads below 0.1 mV at every
+corner.
+
+6.8 Held inputs over a cycle
+----------------------------
+
+The kick bench reads the held inputs where ``sample`` crosses 40% of vdd in
+its ninth cycle, once as the switches open and once as they close. The table
+gives the common-mode return of the tap input, the return of the difference
+between tap and reference input, and what reaches the ladder and the vref
+pin over the last five cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - UV tap input, closing minus opening
+     - 31.9 mV
+     - 0.76 mV
+     - 92.5 mV
+   * - UV difference, closing minus opening
+     - -0.01 uV
+     - -0.20 uV
+     - -2.0 uV
+   * - OV difference, closing minus opening
+     - -0.67 uV
+     - -0.22 uV
+     - -3.8 uV
+   * - uv_tap swing, peak to peak
+     - 33.6 mV
+     - 9.8 mV
+     - 74.6 mV
+   * - vref pin swing, peak to peak
+     - 0.33 mV
+     - 0.06 mV
+     - 0.81 mV
+   * - rail source peak current
+     - 3.56 uA
+     - 3.20 uA
+     - 3.94 uA
+
+The held inputs rise by 0.12 V to 0.52 V while the tails are on and do not
+return all the way, because the pair's common source ends each reset above
+where it started (0.79 V at tt, 0.39 V at fast) and decays through the cut-off
+pair. The return is the same on both inputs within 4 uV, so it is common
+mode. When the switches close, that charge goes to the ladder and the
+replica alike, which is the ladder taps' swing above; the replica ladder
+carries only a share of it to the vref pin, 0.81 mV at fast against 12.7 mV
+before sampling. The residue 1 ns before the tenth decision is 0.005 mV (UV)
+and 0.063 mV (OV) at tt, 0.04 mV and 0.10 mV at fast.
+
+6.9 Device count and CPU
+------------------------
+
+The specified monitor had 78 transistors with the comparators extracted.
+Sampling adds 12: four switches and eight in the clock buffer (two NAND2
+gates on the RC node, against one inverter taken out), with one resistor
+and one MIM capacitor. Every transistor costs CPU in every run of every
+bench, so the phases share the buffer's input inverter and the filter
+clock's chain, and the sampling phase needs no gate beyond its NAND2. One
+nominal trip sample at tt took 68.6 s of CPU on commit 6bc665c and 80.1 s on
+a first sketch with 14 added transistors and two RC sections (``signoff sim
+signoff/samara_watch.toml trip --corner tt --samples 0``, cpu_s). Since the
+supply shifts stay below 0.7 mV, the supply-wave search starts from a
+bracket of -/+0.8 mV at the rail instead of -/+1.5 mV, which saves one
+halving in each of its four searches a sample; a shift beyond the bracket
+still falls back to -/+8 mV. The CI run of commit ce549ea took 62.9 s, 65.6 s
+and 61.6 s of CPU a trip sample at tt, slow and fast (66.4 s over the 200
+samples at fast), and the whole CI 134 CPU minutes against 131 before the
+sampled inputs.
+
+6.10 Resistor unit
+------------------
+
+The ladders used res_high_po at w = 1.0 um, a width that the kit does not
+characterise. Both now use the fixed-width model sky130_fd_pr__res_high_po_1p41
+at l = 8.62 um, which is what Magic extracts for a drawn 1.41 um unit (with
+l alone, no w) and what netgen matches against the line that
+analog/divider.py writes (one unit drawn by a scratch klayout.db script,
+extracted and compared, not kept). A w= on the schematic line still matches
+but netgen reports it as an unmatched property, so the script writes l
+only. In this kit the width models wrap the scalable res_high_po, whose
+voltage-coefficient terms are commented out, so the unit's resistance does
+not depend on the voltage across it (2263.1 ohm at 10 mV and at 1 V, tt).
+
+The table compares the two units (taps, current, trip and decision benches
+at the named corner, before the sampled inputs; unit sigma from the model's
+mismatch terms, 2.06%/sqrt(w l) for the body and 6.3%/sqrt(w) for the head).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.0 x 5.8 um
+     - 1.41 x 8.62 um
+   * - unit at tt, slow, fast
+     - 2264, 2483, 2061 ohm
+     - 2263, 2488, 2057 ohm
+   * - unit mismatch sigma
+     - 1.12%
+     - 0.74%
+   * - rail current at tt
+     - 3.322 uA
+     - 3.322 uA
+   * - tap time constant, tt, slow, fast
+     - 27.0, 33.9, 21.9 ns
+     - 30.4, 38.5, 24.4 ns
+   * - nominal UV and OV trip error, tt
+     - -0.113%, -0.121%
+     - -0.093%, -0.140%
+   * - decision at slow (bench resistors on the same unit)
+     - 4.68 ns
+     - 4.56 ns
+
+The tap voltages are unchanged (0.631579 V and 0.571429 V at 1.00 V, tt).
+The wider body doubles the poly-to-substrate capacitance that the model adds
+to each unit (1.60 fF against 0.83 fF), which is what lengthens the time
+constant (section 6.6). The 0.69 um width would have kept the capacitance
+low but raised the unit's sigma to 1.73%, and the 2.85 um width puts about
+7.5 times the capacitance on each unit.
+
+6.11 Trip error and supply shift on two draws
+---------------------------------------------
+
+The supply shift has a long tail over samples, so the trip rows were run on
+a second fixed draw as well (``signoff sim signoff/samara_watch.toml trip
+--corner CORNER --samples 20 --seed 2``, commit 6ea70b6) beside the CI
+seed's (CI of commit ce549ea, the same circuit). The table gives the worst
+supply shift of 20 samples and the trip error mean -/+ 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, draw
+     - UV shift
+     - OV shift
+     - UV error
+     - OV error
+   * - tt, CI
+     - +0.15 mV
+     - -0.10 mV
+     - -1.47% .. +1.36%
+     - -1.30% .. +1.36%
+   * - tt, seed 2
+     - -0.30 mV
+     - -0.30 mV
+     - -1.54% .. +1.63%
+     - -1.35% .. +1.60%
+   * - slow, CI
+     - -0.30 mV
+     - +0.50 mV
+     - -1.47% .. +1.45%
+     - -1.25% .. +1.30%
+   * - slow, seed 2
+     - -0.30 mV
+     - +0.94 mV
+     - -1.49% .. +1.59%
+     - -1.37% .. +1.57%
+   * - fast, CI
+     - +0.30 mV
+     - +0.30 mV
+     - -1.61% .. +1.32%
+     - -1.54% .. +1.58%
+   * - fast, seed 2
+     - +0.30 mV
+     - +0.50 mV
+     - -1.77% .. +1.87%
+     - -1.52% .. +1.78%
+
+Every figure is inside the 0.7 mV and 2.0% budgets except one sample of the
+second draw at slow, whose OV trip moves by 0.94 mV under the rising supply
+edge placed early in the integration (10% of the interval from tail
+switching to decision); its other positions and the falling edge give
+0.30 mV or less. The same sample read -0.47 mV at worst on the unsampled
+network (section 4.7), so the sampled inputs raise the shift at slow for
+this sample. A likely cause, not checked by a separate run, is the same
+as that of the slower decision (section 6.1): the held gates rise with the
+kick, the pair integrates with less overdrive at 1.62 V, and more of the
+latch stage's response to the supply edge reaches the input. The figure
+stays far inside the 5 mV limit, and the 0.7 mV budget, which holds on the
+CI seed at every corner and over 200 samples at fast, is missed on this
+draw at slow. No further attempt was made in this work.
+

@@ -199,10 +199,9 @@ specification. Each was run on the shortest bench that shows it.
      - Three attempts (neutralisation at two sizes, larger hold capacitors) did
        not help and were not kept; the trip rows are measured with both
        comparators clocked on the shared ladder, so the effect is inside them.
-     - still open: the effect is real (UV trip -1.6 mV, OV trip +1.1 mV at
-       slow) but small against the trip limit; the residue row is missed at
-       fast, 2.22 mV against 2 mV (extracted; 2.11 mV on the schematic), and
-       listed in signoff/pending.
+     - fixed by the sampled inputs (design notes 6): the residue is
+       0.10 mV at fast against 2.22 mV before, and the nominal trip points
+       read +0.01% at every corner (extracted, CI of commit ce549ea).
 
 3. Review of the first cut and of the work orders
 =================================================
@@ -248,7 +247,8 @@ Figures marked extracted come from the drawn comparator.
        the crossings; the README gives them.
      - reported: vref pin 6.0 mV peak to peak at tt, 2.6 mV at slow,
        12.6 mV at fast; rail source peaks 5.5 uA, 4.1 uA and 8.1 uA
-       (extracted).
+       (extracted). With the sampled inputs (design notes 6.8): 0.33 mV,
+       0.06 mV and 0.81 mV; 3.6 uA, 3.2 uA and 3.9 uA.
    * - R3
      - The trip search's transients are noiseless.
      - medium
@@ -376,7 +376,9 @@ measured on the extracted comparator.
      - None in the circuit. The own row ov_kick_residue stays listed, and
        the datasheet gives both figures.
      - ``kick`` and ``model`` benches at every corner.
-     - open: ov_kick_residue in signoff/pending.
+     - closed: with the sampled inputs the residue is 0.10 mV at fast, and
+       the kick bench also reads the mean input difference over the first
+       2 ns of a decision (rows uv_decision_gap, ov_decision_gap).
    * - M3
      - The comparator alone moves its offset by less than 0.02 mV under the
        supply wave, so the model's S_vdd term predicts almost none of the
@@ -386,16 +388,19 @@ measured on the extracted comparator.
      - None. The supply rows are judged by the trip bench on the whole
        monitor; the model prints its own prediction beside them.
      - ``trip`` and ``model`` benches at every corner.
-     - recorded (design notes 5.4).
+     - recorded (design notes 5.4). With the sampled inputs the model's
+       supply term lies within 0.12 mV of the trip bench's nominal shift at
+       tt and fast and 0.28 mV at slow (design notes 5.6).
    * - M4
      - Hold capacitors on the taps only, as the words "capacitors on the
        taps" could be read, leave the DC trip points in place but put
        -37 mV of kick between tap and reference at tt.
      - high
      - Capacitors on all four comparator inputs, as drawn in the plan.
-     - fault hold_caps_on_taps_only, caught by row uv_kick_residue; the
-       model's UV kick term moved from -0.93 mV to +268 mV under it with the
-       comparator before design notes 4.6 (design notes 5.5).
+     - fault hold_caps_on_taps_only, caught by row uv_kick_residue before the
+       sampled inputs and by row uv_decision_gap since (design notes 6.7);
+       the model's UV kick term moved from -0.93 mV to +268 mV under it with
+       the comparator before design notes 4.6 (design notes 5.5).
      - met: fault caught.
    * - M5
      - Hold slack of the routed filter at the fast corner is the tightest
@@ -408,3 +413,271 @@ measured on the extracted comparator.
        flow_violations).
      - met: hold 0.22 ns at fast, 0.81 ns at slow; setup 38.42 ns; 0
        violations.
+
+5. Review of the drawn comparator, the model and the flow
+=========================================================
+
+The landed design of commit 6bc665c was run again on a clean clone, on a
+second fixed-seed draw at fast, and against the kit's notes on the
+resistor. Its four findings are listed with the work that followed (design
+notes 4.7 and 6). Figures are extracted unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R5
+     - The decision-time changes of design notes 4.6 raised the supply
+       shift: 2.19 mV at fast on another draw (0.66 mV before them), and
+       5.06 mV on one schematic sample of it.
+     - high
+     - Both changes were undone and the pair tail went to the minimum width
+       (design notes 4.7). Supply rejection ranks above the stretch decision
+       time, which is missed again (7.27 ns at slow, listed).
+     - ``trip`` rows at every corner on the CI seed; the same 20-sample run
+       with ``--seed 2``; the 200-sample run at fast.
+     - met on the CI seed: worst shift 0.50 mV (OV, slow), against the 0.7 mV budget;
+       0.50 mV over 200 samples at fast. On seed 2, 0.30 mV at tt and
+       0.50 mV at fast, but one sample of 20 at slow reaches 0.94 mV (OV,
+       rising edge), past the budget and far inside the 5 mV limit (design
+       notes 6.11).
+   * - R6
+     - Less trip margin at fast than the CI seed shows: -2.30% and -2.17% on
+       another draw, -2.01% and -2.13% over 200 samples.
+     - high
+     - The sampled inputs remove the kick's share of the mean; ``make
+       mismatch-200`` takes the corner (MISMATCH_CORNER, fast by default).
+     - ``make mismatch-200`` at fast on commit 6ea70b6; the trip rows on both
+       seeds.
+     - met: over 200 samples at fast, UV -1.65% to +1.66% and OV -1.71% to
+       +1.66% (sigma 0.55% and 0.56%), against the 2.0% budget; its first
+       20 samples, the CI seed's, give -1.61% to +1.32% and -1.54% to
+       +1.58% (section 8).
+   * - R7
+     - The resistor unit used a width that the kit does not characterise.
+     - medium
+     - Both ladders use sky130_fd_pr__res_high_po_1p41 at l = 8.62 um, the
+       model that Magic extracts for a drawn 1.41 um unit and netgen
+       matches (design notes 6.10).
+     - ``taps``, ``current`` and ``trip`` benches; one unit drawn, extracted
+       and compared outside CI; the input network's LVS once it is drawn.
+     - met: 2263 ohm a unit at tt, sigma 0.74% (1.12% before), tap time
+       constant 38.1 ns at slow after the hold capacitors went to 0.11 pF.
+   * - R8
+     - The supply-edge positions were swept on the first-cut comparator.
+     - low
+     - ``make -j3 edge-sweep`` rerun on commit 6ea70b6 and
+       trip/edge_positions.toml regenerated.
+     - ``make -j3 edge-sweep`` (3 samples, 5 positions, both edges, tt,
+       slow and fast).
+     - met: largest shift over every swept position 0.50 mV (OV, rising
+       edge, slow).
+
+6. Review of the modes plan
+===========================
+
+The modes plan (architecture section 8) was reviewed before it was built.
+The sampled inputs are built; hysteresis and the second rail are not, so
+their findings are listed with the run that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - Two channels in every run would take CI to about 275 CPU minutes.
+     - high
+     - The locked rows run on the specified monitor (clock buffer and
+       channel 1); the two-channel top level runs only the modes' rows.
+     - CI CPU time; one two-channel trip sample timed.
+     - not built yet (modes). Today's monitor is the specified one.
+   * - P2
+     - With en2 = 0 channel 2's ladder still draws 2.66 uA from rail2.
+     - high
+     - An NMOS foot switch opens channel 2's ladder, with an identical
+       device in its replica.
+     - ``current`` bench with en2 = 0, rail2 at 0.8 V.
+     - not built yet.
+   * - P3
+     - The two-channel current was undercounted (about 22 uA against 20 uA).
+     - medium
+     - Own row at 21 uA, met by finding current.
+     - ``current`` bench with en2 = 1.
+     - not built yet.
+   * - P4
+     - pgood2 counts a stale sample when en2 rises.
+     - medium
+     - Channel 2's filter leaves reset through two flops fed by the clock
+       gate's latched enable.
+     - cocotb bench with en2 rising in each half cycle.
+     - not built yet.
+   * - P5
+     - The clock gate could pass a runt pulse.
+     - medium
+     - The gate's latch is clocked from the node that it gates.
+     - deck stepping en2 across both clock edges in 50 ps steps.
+     - not built yet.
+   * - Q1
+     - The sampled channel's devices cost CPU in every run.
+     - high
+     - 12 transistors added (four NMOS switches, eight in the clock buffer)
+       with one resistor and one capacitor; the phases share the buffer's
+       input inverter; the supply-wave search starts from -/+0.8 mV (design
+       notes 6.9).
+     - CI CPU and wall time; one trip sample timed.
+     - met: one trip sample 62.9 s of CPU at tt (68.6 s before), and the
+       whole CI 134 CPU minutes and 25 min wall on 8 cores, against 160
+       (clean clone of commit ce549ea).
+   * - Q2
+     - With hysteresis a wrongly started flag holds for good.
+     - high
+     - The selects stay on the trip nodes until the channel's filter leaves
+       reset.
+     - own row: power-up and enable with hyst = 1, latch states forced.
+     - not built yet.
+   * - Q3
+     - Switches open for half the cycle lengthen the tap lag, so deassert
+       reaches 6.3 T.
+     - high
+     - The comparator clock is a pulse; the switches stay open 18.6 ns at
+       slow (design notes 6.1).
+     - own row clocked_tap_lag (``taps`` bench, clock running) at every
+       corner; ``step`` bench.
+     - met: clocked tap lag 27.9 ns at tt, 38.0 ns at slow, 21.8 ns at fast,
+       against 50 ns; worst deassert 5.34 cycles (OV, slow) against 6.
+   * - Q4
+     - The two-channel current exceeds its budget.
+     - medium
+     - Find current, for example the 400 kohm ladder fallback, rather than
+       raise the row.
+     - ``current`` bench with en2 = 1.
+     - not built yet.
+   * - Q5
+     - A fallback with the switches always closed has no select path.
+     - medium
+     - The select loads during the reset after each decision in both the
+       sampled and the fallback network.
+     - hysteresis width row on the netlist as built.
+     - not built yet; sampling holds, so no fallback was needed.
+
+7. Findings of the sampled-input work
+=====================================
+
+Building the sampled inputs turned up the cases below (design notes 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - An RC-timed pulse of 7.6 ns ended 0.2 ns after a decision at the
+       trip rail at ss, 1.62 V, -40 C with low passives, where a slower
+       decision would leave the latch stale.
+     - high
+     - The delay is set at that crossing (9.8 ns pulse) and checked against
+       the 20 ns window at slow (18.6 ns open).
+     - ``decision`` bench at the crossings; a copy of the kick deck with the
+       buffer's nodes saved.
+     - met: 7.17 ns decision at ss_cold_passives_low (crossings 4.2).
+   * - S2
+     - RC delays cost C x V x f (4.5 uA for 0.25 pF) and crowbar current on
+       their slow ramp (+0.5 uA).
+     - medium
+     - One 40 fF section, ramp-side gate devices 0.5 um long.
+     - ``current`` bench.
+     - met: 10.99 uA at tt against 12 uA (budget 11.5 uA).
+   * - S3
+     - A standard NMOS switch added 10 ns to the tap time constant at slow.
+     - medium
+     - Minimum nfet_01v8_lvt switches.
+     - ``taps`` bench at every corner.
+     - met: 38.1 ns at slow.
+   * - S4
+     - The kick residue, read between decisions, no longer sees a missing
+       reference hold capacitor (-0.66 mV under the fault).
+     - high
+     - Own rows uv_decision_gap and ov_decision_gap on the mean input
+       difference over the first 2 ns of a decision.
+     - ``kick`` bench; faults hold_caps_on_taps_only and reference_unsampled
+       aimed at uv_decision_gap.
+     - met: below 0.1 mV at every corner; both faults caught (CI faults
+       check, 4 of 4).
+
+8. Mismatch over 200 samples at fast
+====================================
+
+``make mismatch-200`` ran the trip bench on 200 mismatch samples at fast
+(ff, 1.98 V, 125 C, passives low) on commit 6ea70b6, in a copy of the tree,
+with the comparator extracted and the other blocks as schematics. Its first
+20 samples are the ones that CI draws at fast. One sample took 66.4 s of CPU
+on average. The table gives both trip points' error at the rail and the
+supply shift of each sample (worst edge position and direction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - UV, first 20
+     - UV, all 200
+     - OV, first 20
+     - OV, all 200
+   * - trip error, mean
+     - -0.143%
+     - +0.004%
+     - +0.019%
+     - -0.027%
+   * - trip error, sigma
+     - 0.488%
+     - 0.550%
+     - 0.520%
+     - 0.562%
+   * - mean -/+ 3 sigma
+     - -1.61% .. +1.32%
+     - -1.65% .. +1.66%
+     - -1.54% .. +1.58%
+     - -1.71% .. +1.66%
+   * - supply shift, worst
+     - +0.30 mV
+     - -0.50 mV
+     - +0.30 mV
+     - -0.50 mV
+   * - supply shift, sigma
+     - 0.19 mV
+     - 0.19 mV
+     - 0.17 mV
+     - 0.19 mV
+   * - supply shift, mean magnitude
+     - 0.16 mV
+     - 0.17 mV
+     - 0.14 mV
+     - 0.16 mV
+
+The first 20 samples understate sigma by 11% (UV) and 7% (OV) here, inside
+the factor of 1.2 that the trip budget carries for a 20-sample run. The
+worst of 200 samples is 1.71% against the 2.0% budget and the 2.5% limit.
+The supply shift is read in steps of the search (0.05 mV to 0.2 mV at the
+rail), so its spread is coarse: of the 200 samples, one UV and four OV
+samples reach 0.5 mV, and none goes beyond. The review's 200 samples of
+another seed at fast, before the sampled inputs, gave -2.01% (UV) and
+-2.13% (OV) with a sigma of 0.61%. The kick's share of the mean is gone
+(the nominal sample at fast reads +0.01% on both sides, against about -0.2%
+before), and the sigma is a little lower.
+

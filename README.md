@@ -10,8 +10,11 @@ The monitor is clocked at 10 MHz. A res_high_po ladder divides the rail onto
 two taps, each equal to the 0.6 V reference exactly at its trip point. Two
 double-tail dynamic comparators compare the taps with the reference at every
 rising clock edge. The reference reaches them through a replica of the
-ladder with the same hold capacitors, so both inputs of a comparator see the
-same impedance and the kick of the input pair recovers identically on both.
+ladder, so both inputs of a comparator see the same impedance. Each
+comparator input is sampled onto its own hold capacitor, and the switches
+open just before the comparator's tails turn on and close again after its
+reset. The kick of the input pairs therefore lands on isolated nodes and
+never reaches the ladder, the reference pin or the other comparator.
 Cross-coupled NAND latches hold each decision, and a deglitch filter in
 SystemVerilog turns the two flags into PGOOD.
 
@@ -19,21 +22,32 @@ SystemVerilog turns the two flags into PGOOD.
 
 ```
  rail --49u--+-- uv_tap --8u--+-- ov_tap --76u-- vss       divider, 133 res_high_po units
-             C                C                            hold capacitors, 0.12 pF
  vref --49u--+-- uv_ref --8u--+-- ov_ref --76u-- vref      replica ladder, no DC current
-             C                C
 
- uv_tap, uv_ref --> comparator (inp, inn) --> sr_latch --> above_uv --+
- ov_tap, ov_ref --> comparator (inp, inn) --> sr_latch --> above_ov --+--> deglitch --> PGOOD
- clk_in --> clock_buffer --> clk, clk_n (comparators), clk_logic (deglitch)
+ uv_tap --S--+-- uv_inp --+                               S: NMOS switch, gate sample
+ uv_ref --S--+-- uv_inn --+--> comparator --> sr_latch --> above_uv --+
+             C 0.11 pF                                                |
+ ov_tap --S--+-- ov_inp --+                                           |
+ ov_ref --S--+-- ov_inn --+--> comparator --> sr_latch --> above_ov --+--> deglitch --> PGOOD
+             C 0.11 pF
+ clk_in --> clock_buffer --> clk, clk_n (comparator pulse), sample (switches),
+                             clk_logic (deglitch)
 ```
 
-The unit resistor (u) is one res_high_po device of 1 um by 5.8 um, and each
-unit is its own instance so that it draws its own mismatch. The `current`
-bench at tt draws 3.32 uA from the 1.00 V rail (divider schematic,
-`signoff run` on commit 6333d82), so a unit is about 2.26 kohm there and
-the ladder 301 kohm. The tap ratios are exact: 84/133 = 0.6/0.95 and
-76/133 = 0.6/1.05.
+The unit resistor (u) is one res_high_po device of the kit's characterised
+1.41 um width, 8.62 um long (model sky130_fd_pr__res_high_po_1p41), and
+each unit is its own instance so that it draws its own mismatch. The
+`current` bench at tt draws 3.32 uA from the 1.00 V rail, so a unit is
+about 2.26 kohm there and the ladder 301 kohm. The tap ratios are exact:
+84/133 = 0.6/0.95 and 76/133 = 0.6/1.05.
+
+The clock buffer turns each rising edge of clk_in into a comparator pulse of
+10 ns at tt (7.2 ns at fast, 15.8 ns at slow), timed by one RC section of
+the kit's resistor and MIM capacitor. The sampling phase falls just before
+the pulse and rises once the comparator's reset has finished, so the
+switches stay open 11.9 ns a cycle at tt and 18.6 ns at slow (design notes
+6.1). clk_logic
+still rises at the falling edge of clk_in.
 
 ## 2 Pins
 
@@ -55,64 +69,76 @@ The deglitch filter is rtl/deglitch.sv.
 
 The comparator is drawn (layout/comparator.py) and every bench of the
 whole monitor simulates its extracted netlist (capacitance only). The other
-blocks are simulated from their schematics with estimated wire loads, as
-signoff's notes of the run say. Figures marked extracted below come from
-that mix; schematic marks a run made before the layout or with the
-schematic comparator. Unless named otherwise, the figures are from
-`signoff run signoff/samara_watch.toml` in CI on a clean clone of commit
-41665f1, with 20 mismatch samples at each corner for the trip rows. Corners: tt (1.8 V, 27 C), slow
-(ss, 1.62 V, -40 C, passives high), fast (ff, 1.98 V, 125 C, passives low).
-The run ended SIGNOFF OPEN, with every failing item in signoff/pending.
+blocks, the hold network with its switches among them, are simulated from
+their schematics with estimated wire loads, as signoff's notes of the run
+say. Figures marked extracted below come from that mix. Unless named
+otherwise, the figures are from `signoff run signoff/samara_watch.toml` in
+CI on a clean clone of commit ce549ea, with 20 mismatch samples at each
+corner for the trip rows. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C, passives high), fast (ff, 1.98 V, 125 C, passives low). The run
+ended SIGNOFF PASS. The stretch decision time, which gates nothing, is
+missed at slow and stays listed in signoff/pending.
 
 | Figure | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.71% to +1.50% at tt, -1.80% to +1.41% at slow, -1.94% to +1.73% at fast | fast | extracted | met |
-| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.21% to +1.13% at tt, -1.07% to +1.31% at slow, -1.55% to +1.36% at fast | fast | extracted | met |
-| UV / OV trip error, mean -/+ 3 sigma, 200 samples (`make mismatch-200`, comparator before design notes 4.6) | -/+2.5% | UV -1.44% to +1.24%, OV -1.57% to +1.31% at tt | tt | schematic | met |
-| UV supply shift, worst edge position | -/+5 mV | 0.66 mV at tt and slow, 1.56 mV at fast | fast | extracted | met |
-| OV supply shift, worst edge position | -/+5 mV | -0.47 mV at tt, -0.66 mV at slow, -1.56 mV at fast | fast | extracted | met |
-| decision time, 1 mV overdrive | 10 ns | 1.93 ns at tt, 4.68 ns at slow, 1.39 ns at fast | slow | extracted | met |
-| decision time, stretch | 5 ns | 4.68 ns at slow | slow | extracted | met (stretch) |
-| lowest level of outp, outn and tail over a cycle (own row) | -0.2 V | -0.021 V at tt and slow, -0.015 V at fast | slow | extracted | met |
-| highest level above vdd, same nodes (own row) | 0.2 V | 0.043 V at tt, 0.037 V at slow, 0.042 V at fast | tt | extracted | met |
-| tap time constant (later tap) | 50 ns | 27.0 ns at tt, 33.9 ns at slow, 21.9 ns at fast | slow | extracted | met |
+| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.47% to +1.36% at tt, -1.47% to +1.45% at slow, -1.61% to +1.32% at fast | fast | extracted | met |
+| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.30% to +1.36% at tt, -1.25% to +1.30% at slow, -1.54% to +1.58% at fast | fast | extracted | met |
+| UV / OV trip error, mean -/+ 3 sigma, 200 samples at fast (`make mismatch-200`, commit 6ea70b6) | -/+2.5% | UV -1.65% to +1.66%, OV -1.71% to +1.66% | fast | extracted | met |
+| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, -0.30 mV at slow, 0.30 mV at fast | slow, fast | extracted | met |
+| OV supply shift, worst edge position | -/+5 mV | -0.10 mV at tt, 0.50 mV at slow, 0.30 mV at fast | slow | extracted | met |
+| decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.27 ns at slow, 1.92 ns at fast | slow | extracted | met |
+| decision time, stretch | 5 ns | 7.27 ns at slow | slow | extracted | missed (stretch), pending |
+| lowest level of outp, outn and tail over a cycle (own row) | -0.2 V | -0.045 V at tt, -0.048 V at slow, -0.033 V at fast | slow | extracted | met |
+| highest level above vdd, same nodes (own row) | 0.2 V | 0.072 V at tt, 0.056 V at slow, 0.078 V at fast | fast | extracted | met |
+| tap time constant, clock held low (later held input) | 50 ns | 29.8 ns at tt, 38.1 ns at slow, 23.8 ns at fast | slow | extracted | met |
+| clocked tap lag (own row) | 50 ns | 28.0 ns at tt, 38.0 ns at slow, 21.8 ns at fast | slow | extracted | met |
 | window walk errors | 0 | 0 at tt, slow and fast | | extracted | met |
-| UV / OV deassert latency | 6 cycles | 5.22 / 5.24 at tt; worst 5.30 (OV, slow) | slow | extracted | met |
-| UV / OV reassert latency | 12 cycles | 9.11 / 9.11 at tt; worst 9.12 | slow | extracted | met |
+| UV / OV deassert latency | 6 cycles | 5.25 / 5.28 at tt; worst 5.34 (OV, slow) | slow | extracted | met |
+| UV / OV reassert latency | 12 cycles | 9.25 / 9.28 at tt; worst 9.35 (OV, slow) | slow | extracted | met |
 | ripple deasserts, 30 mV at 1 MHz | 0 | 0 at tt, slow and fast | | extracted | met |
-| analog current | 12 uA | 10.62 uA | tt | extracted | met |
+| analog current | 12 uA | 10.99 uA | tt | extracted | met |
 | deglitch bench failures, reset unknowns | 0 | 0, 0 | Icarus | RTL | met |
-| kick residue, UV (own row) | -/+2 mV | 0.22 mV at tt; worst 1.06 mV | fast | extracted | met |
-| kick residue, OV (own row) | -/+2 mV | 1.62 mV at tt, 0.99 mV at slow, 2.22 mV at fast | fast | extracted | missed, pending |
-| UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | +0.02 mV at tt, +0.24 mV at slow, +0.34 mV at fast | fast | model against extracted | met |
-| OV model minus transistor trip point, nominal | -/+2 mV | +0.03 mV at tt, -0.00 mV at slow, +0.21 mV at fast | fast | model against extracted | met |
-| comparator input-referred noise, estimate from .noise | 300 uV (stretch) | 138 uV at tt, 107 uV at slow, 185 uV at fast | fast | model | met (stretch) |
-| input-network noise at each comparator (kT/C of both inputs) | | 207 uV at tt, 179 uV at slow, 247 uV at fast | fast | model | reported |
-| vref-pin disturbance, peak to peak | | 6.0 mV at tt, 2.5 mV at slow, 12.7 mV at fast | fast | extracted | reported |
-| rail source peak current | | 5.5 uA at tt, 4.1 uA at slow, 8.1 uA at fast | fast | extracted | reported |
+| kick residue, UV / OV, 1 ns before the tenth decision (own rows) | -/+2 mV | 0.005 / 0.063 mV at tt; worst 0.041 / 0.101 mV | fast | extracted | met |
+| decision gap, UV / OV, first 2 ns of the tenth decision (own rows) | -/+2 mV | 0.006 / 0.059 mV at tt; worst 0.042 / 0.091 mV | fast | extracted | met |
+| UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | +0.00 mV at tt, -0.01 mV at slow, +0.14 mV at fast | fast | model against extracted | met |
+| OV model minus transistor trip point, nominal | -/+2 mV | +0.12 mV at tt, +0.07 mV at slow, +0.08 mV at fast | tt | model against extracted | met |
+| comparator input-referred noise, estimate from .noise | 300 uV (stretch) | 126 uV at tt, 89 uV at slow, 171 uV at fast | fast | model | met (stretch) |
+| input-network noise at each comparator (kT/C of both held inputs) | | 228 uV at tt, 188 uV at slow, 275 uV at fast | fast | model | reported |
+| vref-pin disturbance, peak to peak (`kick` bench) | | 0.33 mV at tt, 0.06 mV at slow, 0.81 mV at fast | fast | extracted | reported |
+| ladder tap swing, peak to peak (`kick` bench) | | 34 mV at tt, 10 mV at slow, 75 mV at fast | fast | extracted | reported |
+| rail source peak current | | 3.6 uA at tt, 3.2 uA at slow, 3.9 uA at fast | fast | extracted | reported |
 | filter flow: violations (`flow` bench, sky130hd) | 0 | 0 | | flow | met |
 | filter setup / hold slack, slow and fast Liberty, 5% derate | >= 0 | setup 38.42 ns (slow), hold 0.22 ns (fast) | fast | flow | met |
 | comparator area (comparator.area_um2) | | 606 um2 | | layout | |
-| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | 0 and 0 errors (Magic, KLayout), match, 4.68 ns at slow | slow | extracted | SIGNOFF PASS |
-| CPU time of one trip sample, of the model bench | | trip 71.5 s mean at tt, 69.6 s at slow, 65.8 s at fast; model 86 s at tt, 89 s at slow, 91 s at fast | | extracted | |
+| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | DRC clean, LVS match, 7.27 ns at slow | slow | extracted | SIGNOFF PASS |
+| CPU time of one trip sample, of the model bench | | trip 62.9 s mean at tt, 65.6 s at slow, 61.6 s at fast; model 112 s at tt, 127 s at slow, 131 s at fast | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
 estimates and the area.
 
-The vref pin sees the kick of the input pairs behind its 1 kohm source, and
-the rail source supplies the same charge to the ladder. Both are common mode
-at the comparators, so no row moves, but a buck reference shared with the
-monitor sees the swing given above (`kick` bench, last five of ten cycles at
-either rail level).
+The sampled inputs keep the input pairs' kick off the ladder while the
+comparators decide. What reaches the ladder, the vref pin and the rail
+source is the common-mode charge that the held inputs keep after each
+reset (0.8 mV at slow to 93 mV at fast on each held input), handed to the
+ladder and the replica alike when the switches close. A buck reference
+shared with the monitor sees the vref swing given above (`kick` bench, last
+five of ten cycles at either rail level), against 12.7 mV at fast before
+the inputs were sampled.
+
+Supply rejection was checked beyond the CI seed as well. On a second fixed
+draw (`--seed 2`, 20 samples a corner, commit 6ea70b6) the worst supply
+shift is 0.30 mV at tt, 0.94 mV at slow (one OV sample, rising edge, past
+the design's 0.7 mV budget) and 0.50 mV at fast, and the trip error stays
+within -1.77% to +1.87%; over 200 samples at fast no shift exceeds 0.50 mV
+(doc/design_review.rst section 8).
 
 The corners were also crossed outside CI (fast and hot at low supply, slow
 and hot at high supply, and the passives against the transistors, `make
-crossings`). doc/crossings.rst records every figure, with two misses: the OV
-kick residue (2.09 mV at ff, 1.98 V, 125 C with passives high) and the
-stretch decision time (5.12 ns at ss, 1.62 V, -40 C with passives low). The
-decision and kick benches were run there again after the comparator changes
-of design notes 4.6; the other benches' crossing figures precede them.
+crossings`). doc/crossings.rst records every figure. On the present design
+the decision, taps, kick, current and window benches meet every row there
+except the stretch decision time (7.17 ns at ss, 1.62 V, -40 C with passives
+low).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -128,9 +154,12 @@ and that is installed on the design machines (`signoff help`). Only a run
 whose last line reads SIGNOFF PASS is signed off. There are two
 configurations: signoff/samara_watch.toml holds the whole monitor and every
 row of the specification, and signoff/comparator.toml holds the drawn
-comparator alone with its DRC, LVS and decision-time row. Today the first
-ends SIGNOFF OPEN, with every item that fails listed with its reason in
-signoff/pending, and CI prints that list. The second ends SIGNOFF PASS.
+comparator alone with its DRC, LVS and decision-time row. Both end
+SIGNOFF PASS today. Whatever is not met yet, rows and parts not built
+included, is listed with its reason in signoff/pending, and CI prints that
+list. Today it holds the missed stretch decision time and the design's own
+0.7 mV budget for the supply shift, missed on one sample of a second
+mismatch draw (design notes 6.11).
 
 ## 5 Use
 
@@ -145,11 +174,10 @@ the SKY130 PDK under $PDK_ROOT):
 | `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run` on both configurations, and prints signoff/pending |
 
 `.ci/run` installs what CI needs and calls `make test`. On a clean clone of
-commit 41665f1 it took 24 min 10 s on 8 cores and 132 CPU minutes (7797 s
-user and 121 s system), most of them in the 60 trip samples and the three
-ripple runs; the model bench took 4.4 CPU minutes over its three corners and
-the flow bench 1 minute. While designing, one
-bench is run at one corner with
+commit ce549ea, with an empty HOME and ../shared beside it, it took 24 min
+58 s on 8 cores and 134 CPU minutes (7925 s user and 119 s system), most of
+them in the 60 trip samples and the three ripple runs; the model bench took
+6.1 CPU minutes over its three corners. While designing, one bench is run at one corner with
 `signoff sim signoff/samara_watch.toml BENCH --corner tt`. Longer runs stay
 outside CI and are recorded in doc/:
 
@@ -160,14 +188,14 @@ outside CI and are recorded in doc/:
 | `make flow` | the deglitch filter through the stock OpenROAD flow, timed at slow and fast |
 | `make plots` | the datasheet's curves from the last `signoff run` in build/signoff (doc/plots.py), and the layout picture |
 | `make crossings` | decision, taps, kick, current and window at the four crossings of the ranges (doc/crossings.rst) |
-| `make mismatch-200` | the trip bench on 200 mismatch samples at tt, about 4 CPU hours (doc/design_review.rst) |
+| `make mismatch-200` | the trip bench on 200 mismatch samples at fast (MISMATCH_CORNER=tt or slow for another corner), about 4 CPU hours (doc/design_review.rst) |
 | `make -j3 edge-sweep` | the supply-edge positions of the trip search (trip/edge_positions.toml) |
 
 ## 6 Files
 
 | Path | Content |
 |---|---|
-| analog/ | leaf blocks, one subcircuit a file, and monitor.spice, which joins them; divider.py types out divider.spice and hold_network.spice |
+| analog/ | leaf blocks, one subcircuit a file, and monitor.spice, which joins them; divider.py types out divider.spice and hold_network.spice (replica ladder, sampling switches, hold capacitors) |
 | layout/ | the comparator's layout script and the script of its picture |
 | benches/ | ngspice decks: decision, taps, kick, current, window, ripple |
 | trip/ | trip-point search and supply-shift search (command bench `trip`) |
