@@ -874,6 +874,15 @@ carries only a share of it to the vref pin, 0.81 mV at fast against 12.7 mV
 before sampling. The residue 1 ns before the tenth decision is 0.005 mV (UV)
 and 0.063 mV (OV) at tt, 0.04 mV and 0.10 mV at fast.
 
+A copy of the kick deck with every node of the clock buffer, the held
+inputs, the ladder and replica nodes and the UV comparator's common source
+and integration nodes saved (rail at 1.05 V, last two of four cycles, commit
+a73a12e's circuit, not kept) stays between -0.07 V (the buffer's third
+stage at fast) and vdd + 0.07 V (the same node at slow) at tt, slow and
+fast. The nodes inside the two NAND2 stacks are pulled to ground whenever
+delay_rc is high, and the held inputs are the only nodes left undriven, while
+the switches are open, which is their purpose.
+
 6.9 Device count and CPU
 ------------------------
 

@@ -121,9 +121,9 @@ def run_model(corner, monitor):
 
     # The other comparator's residue, and the comparator's own from earlier
     # cycles, depend on the decisions taken at the recording rail. When the
-    # kick moves the trip point well away from that rail (11 mV on the OV side
-    # at slow), the kick is recorded and replayed once more at the trip point
-    # found.
+    # kick moves the trip point well away from that rail (by 11 mV on the OV
+    # side at slow with an early sketch of the clock buffer), the kick is
+    # recorded and replayed once more at the trip point found.
     kicked = blocks.kick(corner, divided, compared, monitor=monitor)
     trips = quiet_trips(corner, divided, compared, kicked)
     passes = 1
