@@ -703,8 +703,10 @@ makes the comparator clock a pulse from the rising edge of clk_in and the
 sampling phase around it, both from one RC delay (analog/clock_buffer.spice).
 The figures below come from ``signoff sim signoff/samara_watch.toml BENCH
 --corner CORNER`` on commit 6ea70b6 (extracted comparator) unless named
-otherwise. Phase timings come from a copy of the kick deck with the clock
-buffer's nodes saved, rail at 0.95 V, which is not kept.
+otherwise. Figures of variants that were not kept come from the same
+benches on copies of the tree, also with the extracted comparator. Phase
+timings come from a copy of the kick deck with the clock buffer's nodes
+saved, rail at 0.95 V, which is not kept.
 
 6.1 Phase timing
 ----------------
@@ -918,7 +920,8 @@ voltage-coefficient terms are commented out, so the unit's resistance does
 not depend on the voltage across it (2263.1 ohm at 10 mV and at 1 V, tt).
 
 The table compares the two units (taps, current, trip and decision benches
-at the named corner, before the sampled inputs; unit sigma from the model's
+at the named corner, extracted comparator, before the sampled inputs; unit
+sigma from the model's
 mismatch terms, 2.06%/sqrt(w l) for the body and 6.3%/sqrt(w) for the head).
 
 .. list-table::
