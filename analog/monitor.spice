@@ -3,15 +3,20 @@
 * ------------------------------------------------------------------------------
 
 * above_uv is 1 while the rail is above the UV trip, above_ov while it is above
-* the OV trip. The leaves are supplied by the including deck.
-.subckt monitor rail vref clk_in above_uv above_ov clk_logic vdd vss
+* the OV trip. With hyst = 1 a flag that shows the rail outside the window
+* moves its comparator to the return node one unit inward. rst_n is the
+* filter's reset: while it is low the selects stay on the trip nodes, so the
+* first decisions set every flag from the trip points. The leaves are
+* supplied by the including deck.
+.subckt monitor rail vref clk_in hyst rst_n above_uv above_ov clk_logic vdd vss
 
 * ------------------------------------------------------------------------------
 * Ladder and replica
 * ------------------------------------------------------------------------------
-xdivider   rail    uv_tap  ov_tap  vss                      divider
-xhold      uv_tap  ov_tap  vref    uv_ref  ov_ref  sample
-+          uv_inp  uv_inn  ov_inp  ov_inn  vss                   hold_network
+xdivider   rail    uv_tap     uv_return  ov_return  ov_tap  vss   divider
+xhold      uv_tap  uv_return  ov_return  ov_tap  vref  uv_ref  ov_ref  sample
++          uv_select  uv_select_n  ov_select  ov_select_n
++          uv_inp  uv_inn  ov_inp  ov_inn  vss                         hold_network
 
 * ------------------------------------------------------------------------------
 * Clock
@@ -26,6 +31,10 @@ xcomp_ov   ov_inp  ov_inn  clk  clk_n  ov_outp  ov_outn  vdd  vss   comparator
 xlatch_uv  uv_outn uv_outp above_uv  above_uv_n  vdd  vss         sr_latch
 xlatch_ov  ov_outn ov_outp above_ov  above_ov_n  vdd  vss         sr_latch
 
+* UV returns while the rail is below its trip, OV while it is above
+xselect_uv hyst  rst_n  above_uv_n  uv_select  uv_select_n  vdd  vss  select
+xselect_ov hyst  rst_n  above_ov    ov_select  ov_select_n  vdd  vss  select
+
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
@@ -33,6 +42,12 @@ cw_uv_tap  uv_tap   vss  2f     $ ladder to its switch, about 20 um
 cw_uv_ref  uv_ref   vss  2f     $ matched to uv_tap
 cw_ov_tap  ov_tap   vss  2f
 cw_ov_ref  ov_ref   vss  2f
+cw_uv_ret  uv_return   vss  2f   $ matched to uv_tap
+cw_ov_ret  ov_return   vss  2f   $ matched to ov_tap
+cw_uv_sel  uv_select   vss  5f   $ select to four switch gates, about 50 um
+cw_uv_seln uv_select_n vss  5f
+cw_ov_sel  ov_select   vss  5f
+cw_ov_seln ov_select_n vss  5f
 cw_uv_inp  uv_inp   vss  10f    $ switch to comparator, about 100 um
 cw_uv_inn  uv_inn   vss  10f    $ matched to uv_inp
 cw_ov_inp  ov_inp   vss  10f

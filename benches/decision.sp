@@ -4,25 +4,29 @@ decision: comparator decision time and polarity at 1 mV overdrive
 * ------------------------------------------------------------------------------
 
 * Each input is fed from its own ideal source through 135 kohm, the ladder's
-* slow mode (59.8 units), and a sampling switch onto its 0.11 pF hold
-* capacitor, as in the monitor, so the kickback on both inputs stays common
-* mode.
+* slow mode (59.8 units), and the monitor's own comparator input (select pair
+* on the trip node, sampling switch, 0.11 pF hold capacitor), so the kickback
+* on both inputs stays common mode.
 
-* The clock buffer and latch are included here because the comparator is
-* signed off alone as well; where they are cells, signoff drops these copies.
+* The clock buffer, sampler and latch are included here because the
+* comparator is signed off alone as well; where they are cells, signoff drops
+* these copies.
 .include ../analog/clock_buffer.spice
+.include ../analog/sampler.spice
 .include ../analog/sr_latch.spice
 
 .param overdrive = 1m
+* clk_in high time, a row may set it (datasheet clock timing)
+.param high = {0.5 / fclk}
 .csparam supply = {vdd}
-.csparam stop = {20n + 3.5 / fclk + 5n}
+.csparam stop = {20n + 3 / fclk + high + 5n}
 
 * ------------------------------------------------------------------------------
 * Supply and clock
 * ------------------------------------------------------------------------------
 
 vsupply   vdd       0         {vdd}
-vclk      clk_src   0         pulse(0 {vdd} 20n 1n 1n {0.5 / fclk - 1n} {1 / fclk})
+vclk      clk_src   0         pulse(0 {vdd} 20n 1n 1n {high - 1n} {1 / fclk})
 rclk      clk_src   clk_in    1k
 
 * ------------------------------------------------------------------------------
@@ -42,17 +46,13 @@ clogic    clk_logic 0         5f        $ filter clock input
 vtap      tap_src   0         {vref + overdrive / 2}
 xrtap     tap_src   tap       0         sky130_fd_pr__res_high_po_1p41 l=584.35
 cw_tap    tap       0         2f        $ ladder to its switch, about 20 um
-xstap     tap       sample    inp       0         sky130_fd_pr__nfet_01v8_lvt
-+ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xctap     inp       0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xintap    tap       tap       0         vdd       sample    inp       0   sampler
 cw_inp    inp       0         10f       $ switch to comparator, about 100 um
 
 vref      ref_src   0         {vref - overdrive / 2}
 xrref     ref_src   ref       0         sky130_fd_pr__res_high_po_1p41 l=584.35
 cw_ref    ref       0         2f        $ matched to tap
-xsref     ref       sample    inn       0         sky130_fd_pr__nfet_01v8_lvt
-+ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcref     inn       0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xinref    ref       ref       0         vdd       sample    inn       0   sampler
 cw_inn    inn       0         10f       $ matched to inp
 
 * ------------------------------------------------------------------------------
@@ -70,12 +70,8 @@ cq        q         0         5f        $ one standard-cell input
 * ------------------------------------------------------------------------------
 
 vother    other_ref 0         {vref}
-xsother_p other_ref sample    other_inp 0         sky130_fd_pr__nfet_01v8_lvt
-+ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsother_n other_ref sample    other_inn 0         sky130_fd_pr__nfet_01v8_lvt
-+ l=0.15 w=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcother_p other_inp 0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
-xcother_n other_inn 0         sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xinother_p other_ref other_ref 0        vdd       sample    other_inp 0   sampler
+xinother_n other_ref other_ref 0        vdd       sample    other_inn 0   sampler
 xother    other_inp other_inn clk       clk_n      other_p other_n vdd 0 comparator
 
 * ------------------------------------------------------------------------------

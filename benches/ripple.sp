@@ -25,7 +25,8 @@ vreset    rst_n     0        pwl(0 0 {2/fclk} 0 {2/fclk + 1n} {vdd})
 * ------------------------------------------------------------------------------
 * Monitor and deglitch filter
 * ------------------------------------------------------------------------------
-xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
+vhyst     hyst      0        0
+xmon      rail  vref  clk_in  hyst  rst_n  above_uv  above_ov  clk_logic  vdd  0   monitor
 cuv       above_uv   0  5f
 cov       above_ov   0  5f
 clogic    clk_logic  0  5f
@@ -42,7 +43,9 @@ aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
 
 .control
 save v(pgood) v(vdd) v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref)
-tran 0.1n 101.5u
+* The step may grow to 1 ns between edges: a 0.1 ns ceiling over 100 us tripled
+* the run's CPU for the same decisions.
+tran 0.1n 101.5u 0 1n
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
 meas tran first_assert when v(pgood)=$&half rise=1

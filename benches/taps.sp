@@ -31,7 +31,9 @@ rclk      clk_src   clk_in   1k
 * ------------------------------------------------------------------------------
 * Monitor and loads
 * ------------------------------------------------------------------------------
-xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
+vhyst     hyst      0        0
+vreset    rst_n     0        {vdd}
+xmon      rail  vref  clk_in  hyst  rst_n  above_uv  above_ov  clk_logic  vdd  0   monitor
 cuv       above_uv   0  5f
 cov       above_ov   0  5f
 clogic    clk_logic  0  5f

@@ -10,6 +10,9 @@ window: PGOOD over a walk of the rail through the window
 
 .include ../analog/monitor.spice
 
+* hysteresis off unless a row sets it
+.param hyst = 0
+
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
@@ -26,7 +29,8 @@ vreset    rst_n     0        pwl(0 0 {2/fclk} 0 {2/fclk + 1n} {vdd})
 * ------------------------------------------------------------------------------
 * Monitor and deglitch filter
 * ------------------------------------------------------------------------------
-xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
+vhyst     hyst      0        {hyst * vdd}
+xmon      rail  vref  clk_in  hyst  rst_n  above_uv  above_ov  clk_logic  vdd  0   monitor
 cuv       above_uv   0  5f
 cov       above_ov   0  5f
 clogic    clk_logic  0  5f

@@ -100,15 +100,17 @@ SOURCES = """\
 
 vsupply   vdd       0         dc {{vdd}}
 vrail     rail      0         pwl({rail})
+vhyst     hyst      0         dc {hyst}
 """ + MONITOR_DRIVE
 
 TAPS = """\
 step bench: tap crossings
 {sources}
+vreset    rst_n     0         dc {{vdd}}
 .control
-save v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref)
+save v(xmon.uv_tap) v(xmon.uv_ref) v(xmon.ov_tap) v(xmon.ov_ref) v(xmon.uv_return) v(xmon.ov_return)
 tran 0.1n {stop}
-wrdata taps.txt v(xmon.uv_tap)-v(xmon.uv_ref) v(xmon.ov_tap)-v(xmon.ov_ref)
+wrdata taps.txt v(xmon.uv_tap)-v(xmon.uv_ref) v(xmon.ov_tap)-v(xmon.ov_ref) v(xmon.uv_return)-v(xmon.uv_ref) v(xmon.ov_return)-v(xmon.ov_ref)
 .endc
 .end
 """
@@ -161,11 +163,16 @@ def run_deck(folder, name, text):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def tap_delays(time, differences, starts):
-    """Delay from each event's ramp start to its tap pair crossing zero."""
+def tap_delays(time, differences, starts, hyst=False):
+    """Delay from each event's ramp start to its tap pair crossing zero.
+
+    differences holds tap minus reference for UV and OV, then return node
+    minus reference for UV and OV. With hysteresis a reassert waits for the
+    return node, because the flag outside the window has selected it.
+    """
     delays = {}
     for moment, event in starts:
-        wave = differences[0 if event.side == "uv" else 1]
+        wave = differences[(0 if event.side == "uv" else 1) + (2 if hyst and not event.falling else 0)]
         crossed = crossing(time, wave, 0.0, moment, falling=event.tap_falling)
         if crossed is None:
             raise BenchError(f"{event.name}: the {event.side} tap never crossed its reference")
@@ -211,12 +218,13 @@ def fifth_starts(conditions, delays):
     return starts
 
 
-def measure(folder, header, netlist, monitor, image, conditions):
+def measure(folder, header, netlist, monitor, image, conditions, hyst=False):
     lines = []
     paths = dict(header=Path(header).resolve(), netlist=Path(netlist).resolve(), monitor=Path(monitor).resolve())
     for path in (*paths.values(), Path(image)):
         if not path.is_file():
             raise BenchError(f"missing input file {path}")
+    paths["hyst"] = "{vdd}" if hyst else "0"
     link = Path(folder) / "deglitch_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(Path(image).resolve())
@@ -225,8 +233,8 @@ def measure(folder, header, netlist, monitor, image, conditions):
     probe = [(PROBE_START + index * PROBE_SPACING, event) for index, event in enumerate(EVENTS)]
     sources = SOURCES.format(rail=rail_points(probe), delay=CLOCK_DELAY, edge=CLOCK_EDGE, **paths)
     run_deck(folder, "taps.sp", TAPS.format(sources=sources, stop=probe[-1][0] + 1000e-9))
-    time, differences = read_wrdata(Path(folder) / "taps.txt", 2)
-    delays = tap_delays(time, differences, probe)
+    time, differences = read_wrdata(Path(folder) / "taps.txt", 4)
+    delays = tap_delays(time, differences, probe, hyst)
     for name, delay in delays.items():
         lines.append(f"{name}_tap_delay_ns = {delay * 1e9:.2f}")
 
@@ -262,11 +270,17 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--hyst", default=os.environ.get("SIGNOFF_HYST", "0"), help="hysteresis mode pin, 0 or 1")
     args = parser.parse_args(argv)
     try:
         if not args.header or not args.netlist:
             raise BenchError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-        lines = measure(args.folder, args.header, args.netlist, args.monitor, args.image, Conditions.from_environment())
+        try:
+            hyst = {0.0: False, 1.0: True}[float(args.hyst)]
+        except (ValueError, KeyError):
+            raise BenchError(f"hyst must be 0 or 1, not {args.hyst!r}") from None
+        lines = measure(args.folder, args.header, args.netlist, args.monitor, args.image, Conditions.from_environment(),
+                        hyst)
     except (BenchError, WaveError) as failure:
         print(f"step bench failed: {failure}", file=sys.stderr)
         return 1

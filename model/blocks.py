@@ -24,7 +24,9 @@ MONITOR = ROOT / "analog" / "monitor.spice"
 # ------------------------------------------------------------------------------
 
 SIDES = ("uv", "ov")
-REF_TOLERANCE = 20e-6           # V, held reference inputs against vref at DC
+SOURCE_OHM = 1e3                # vref source resistance of the block decks
+REF_TOLERANCE = 1e-6            # V, replica reference nodes against vref at DC, leakage aside
+LEAK_LIMIT = 1e-9               # A, into the replica; more is a wiring fault, not junction leakage
 
 TIME_STEP = 0.1e-9              # s, as in the trip search
 OVERDRIVE = 1e-3                # V, input, of the timing runs
@@ -119,18 +121,22 @@ vrail     rail      0         dc {{vrail}}
 vrefsrc   vref_src  0         dc {{vref}}
 rref      vref_src  vref      1k
 
-* sampling switches closed, ratios read on the held comparator inputs
-xdivider  rail      uv_tap    ov_tap    0                   divider
-xhold     uv_tap    ov_tap    vref      uv_ref    ov_ref    vdd
+* sampling switches closed and trip nodes selected, ratios read on the held
+* comparator inputs
+xdivider  rail      uv_tap    uv_return ov_return ov_tap    0         divider
+xhold     uv_tap    uv_return ov_return ov_tap    vref      uv_ref    ov_ref    vdd
++         0         vdd       0         vdd
 +         uv_inp    uv_inn    ov_inp    ov_inn    0         hold_network
 
 .control
 op
 let uv_ratio = v(uv_inp) / v(rail)
 let ov_ratio = v(ov_inp) / v(rail)
-let uv_ref_error = v(uv_inn) - v(vref_src)
-let ov_ref_error = v(ov_inn) - v(vref_src)
-print uv_ratio ov_ratio uv_ref_error ov_ref_error
+let uv_ref_error = v(uv_ref) - v(vref_src)
+let ov_ref_error = v(ov_ref) - v(vref_src)
+let replica_leak = abs(i(vrefsrc))
+let ladder_ohm = v(rail) / abs(i(vrail))
+print uv_ratio ov_ratio uv_ref_error ov_ref_error replica_leak ladder_ohm
 .endc
 .end
 """
@@ -140,26 +146,38 @@ print uv_ratio ov_ratio uv_ref_error ov_ref_error
 class Divider:
     uv_ratio: float
     ov_ratio: float
-    uv_ref_error: float     # V, uv_inn minus vref
+    uv_ref_error: float     # V, uv_ref minus vref
     ov_ref_error: float
+    replica_leak: float     # A, drawn by the replica from the vref source
+    ladder_ohm: float       # rail over rail current
     cpu_s: float
+
+    @property
+    def ref_tolerance(self):
+        """1 uV plus the most that the measured leakage can drop at any replica node."""
+        return REF_TOLERANCE + self.replica_leak * (self.ladder_ohm / 4 + SOURCE_OHM)
 
     def ratio(self, side):
         return getattr(self, f"{side}_ratio")
 
 
-# The sampling switches' junction leakage pulls each held input a little at
-# 125 C (uv_inn 1.9 uV below vref at fast), so the tolerance is 20 uV: a
-# miswired replica is off by millivolts.
+# The replica carries no current but the junction leakage of the switches on
+# its nodes, which at 125 C pulls uv_ref 6 uV below vref at fast. That drop is
+# bounded by the leakage the deck measures times the largest resistance from
+# any replica node to the vref source: a quarter of the ladder, both ends
+# being at vref, plus the source's 1 kohm.
 def divider(corner):
-    names = ("uv_ratio", "ov_ratio", "uv_ref_error", "ov_ref_error")
+    names = ("uv_ratio", "ov_ratio", "uv_ref_error", "ov_ref_error", "replica_leak", "ladder_ohm")
     text = fill(DIVIDER_DECK, corner.header, corner.netlist)
     run = run_deck(corner.folder, "divider", text, names)
     result = Divider(*(run.figures[name] for name in names), run.cpu_s)
+    if result.replica_leak > LEAK_LIMIT:
+        raise BlockError(f"divider: the replica draws {result.replica_leak * 1e9:.3f} nA from vref")
     for side in SIDES:
         error = getattr(result, f"{side}_ref_error")
-        if abs(error) > REF_TOLERANCE:
-            raise BlockError(f"divider: {side}_inn sits {error * 1e3:.4f} mV from vref")
+        if abs(error) > result.ref_tolerance:
+            raise BlockError(f"divider: {side}_ref sits {error * 1e3:.4f} mV from vref, "
+                             f"more than {result.ref_tolerance * 1e3:.4f} mV")
     return result
 
 # ------------------------------------------------------------------------------
@@ -225,11 +243,16 @@ rref      ref_src   ref       1k
 rtap_ov   tap_src   tap_ov    1k
 rref_ov   ref_src   ref_ov    1k
 rref_end  ref_src   ref_end   1k
+rtap_ret  tap_src   tap_ret   1k
+rtap_oret tap_src   tap_oret  1k
 cw_tap    tap       0         2f
 cw_ref    ref       0         2f
 cw_tap_ov tap_ov    0         2f
 cw_ref_ov ref_ov    0         2f
-xhold     tap       tap_ov    ref_end   ref       ref_ov    sample
+cw_tap_rt tap_ret   0         2f
+cw_tap_or tap_oret  0         2f
+xhold     tap       tap_ret   tap_oret  tap_ov    ref_end   ref       ref_ov    sample
++         0         vdd       0         vdd
 +         {held_p:<9} {held_n:<9} other_inp other_inn 0         hold_network
 cw_held_p {held_p:<9} 0         10f
 cw_held_n {held_n:<9} 0         10f
@@ -520,6 +543,8 @@ kickback over the integration window of the last decision
 
 vsupply   vdd       0         dc {{vdd}}
 vrail     rail      0         dc {{vrail}}
+vhyst     hyst      0         dc 0
+vreset    rst_n     0         dc {{vdd}}
 """ + MONITOR_DRIVE + """
 .control
 let uv_mean = 0

@@ -181,7 +181,9 @@ vrail     rail      0         dc {rail} ac 1
 vrefsrc   vref_src  0         {{vref}}
 rref      vref_src  vref      1k
 vclk      clk_in    0         0
-xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
+vhyst     hyst      0         0
+vreset    rst_n     0         {{vdd}}
+xmon      rail  vref  clk_in  hyst  rst_n  above_uv  above_ov  clk_logic  vdd  0   monitor
 cuv       above_uv   0  5f
 cov       above_ov   0  5f
 clogic    clk_logic  0  5f

@@ -183,7 +183,7 @@ def edited_cells(folder, old, new):
 def test_divider_reads_the_held_inputs(tmp_path):
     # The hold network's held UV and OV tap outputs swapped: the ladder nodes
     # are unchanged, so only a deck that reads the held inputs sees the swap.
-    path = edited_cells(tmp_path, "sample uv_inp uv_inn ov_inp ov_inn vss", "sample ov_inp uv_inn uv_inp ov_inn vss")
+    path = edited_cells(tmp_path, "ov_select_n uv_inp uv_inn ov_inp ov_inn vss", "ov_select_n ov_inp uv_inn uv_inp ov_inn vss")
     divided = blocks.divider(typical(tmp_path, path))
     assert divided.uv_ratio == pytest.approx(76 / 133, abs=1e-5)
     assert divided.ov_ratio == pytest.approx(84 / 133, abs=1e-5)
@@ -191,5 +191,32 @@ def test_divider_reads_the_held_inputs(tmp_path):
 
 def test_miswired_replica_raises(tmp_path):
     path = edited_cells(tmp_path, "r3       ov_ref   vref     76k", "r3       ov_ref   vss      76k")
-    with pytest.raises(BlockError, match="uv_inn sits"):
+    with pytest.raises(BlockError, match="replica draws 4477"):
+        blocks.divider(typical(tmp_path, path))
+
+
+# A leak from uv_ref to ground, through the 1 kohm source and 49 kohm against
+# 84 kohm of the replica: the node sits leak x 31.9 kohm low, and the bound is
+# leak x (133 kohm / 4 + 1 kohm) above the 1 uV.
+LEAK_LINE = "r1       vref     uv_ref   49k"
+
+
+def test_replica_leak_inside_its_bound_passes(tmp_path):
+    path = edited_cells(tmp_path, LEAK_LINE, LEAK_LINE + "\nileak    uv_ref   vss      100p")
+    divided = blocks.divider(typical(tmp_path, path))
+    assert divided.replica_leak == pytest.approx(100e-12, rel=1e-3)
+    assert divided.uv_ref_error == pytest.approx(-100e-12 * 31.95e3, rel=0.01)
+    assert divided.ref_tolerance == pytest.approx(1e-6 + 100e-12 * 34.25e3, rel=0.01)
+
+
+def test_replica_offset_beyond_its_bound_raises(tmp_path):
+    # 0.5 nA out of uv_ref and 0.5 nA into ov_ref: little net leak, large drops
+    path = edited_cells(tmp_path, LEAK_LINE, LEAK_LINE + "\nileak    uv_ref   vss      0.5n\nifeed    vss      ov_ref   0.45n")
+    with pytest.raises(BlockError, match="uv_ref sits"):
+        blocks.divider(typical(tmp_path, path))
+
+
+def test_replica_leak_above_its_limit_raises(tmp_path):
+    path = edited_cells(tmp_path, LEAK_LINE, LEAK_LINE + "\nileak    uv_ref   vss      2n")
+    with pytest.raises(BlockError, match="replica draws 2.000 nA"):
         blocks.divider(typical(tmp_path, path))

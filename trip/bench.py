@@ -39,14 +39,15 @@ TIMING_OVERDRIVE = 0.001        # V, rail, above the quiet trip point
 LOGIC_BAND = 0.25               # a flag within 25% of vdd from either rail is a valid level
 
 # Reference and clock behind 1 kohm each, and the monitor with its loads, as
-# every deck of the whole monitor drives them. Each deck adds its supply and rail.
+# every deck of the whole monitor drives them. Each deck adds its supply, its
+# rail, and the hyst and rst_n levels.
 MONITOR_DRIVE = """\
 vrefsrc   vref_src  0         dc {{vref}}
 rref      vref_src  vref      1k
 vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
 rclk      clk_src   clk_in    1k
 
-xmon      rail  vref  clk_in  above_uv  above_ov  clk_logic  vdd  0   monitor
+xmon      rail  vref  clk_in  hyst  rst_n  above_uv  above_ov  clk_logic  vdd  0   monitor
 cuv       above_uv   0  5f
 cov       above_ov   0  5f
 clogic    clk_logic  0  5f
@@ -61,6 +62,8 @@ trip search of the window monitor
 vsupply   vdd_base  0         dc {{vdd}}
 vwave     vdd       vdd_base  pulse(0 0 0 1n 1n 99n 200n)
 vrail     rail      0         dc {{vrail}}
+vhyst     hyst      0         dc 0
+vreset    rst_n     0         dc {{vdd}}
 """ + MONITOR_DRIVE + """
 .save v(above_uv) v(above_ov) v(vdd) v(clk_in) v(xmon.clk_n)
 .save v(xmon.uv_outp) v(xmon.uv_outn) v(xmon.ov_outp) v(xmon.ov_outn)

@@ -13,13 +13,17 @@
 * Ladder and replica
 * ------------------------------------------------------------------------------
 
-.subckt divider rail uv_tap ov_tap vss
+.subckt divider rail uv_tap uv_return ov_return ov_tap vss
 r1       rail     uv_tap   49k
-r2       uv_tap   ov_tap   8k
-r3       ov_tap   vss      76k
+r2       uv_tap   uv_return 1k
+r3       uv_return ov_return 6k
+r4       ov_return ov_tap  1k
+r5       ov_tap   vss      76k
 .ends divider
 
-.subckt hold_network uv_tap ov_tap vref uv_ref ov_ref sample uv_inp uv_inn ov_inp ov_inn vss
+* The selects are left unused: the held inputs always follow the trip nodes.
+.subckt hold_network uv_tap uv_return ov_return ov_tap vref uv_ref ov_ref sample
++ uv_select uv_select_n ov_select ov_select_n uv_inp uv_inn ov_inp ov_inn vss
 r1       vref     uv_ref   49k
 r2       uv_ref   ov_ref   8k
 r3       ov_ref   vref     76k
@@ -35,6 +39,15 @@ cuv_inn  uv_inn   vss      0.12p
 cov_inp  ov_inp   vss      0.12p
 cov_inn  ov_inn   vss      0.12p
 .ends hold_network
+
+* ------------------------------------------------------------------------------
+* Select, ideal NAND3 and inverter
+* ------------------------------------------------------------------------------
+
+.subckt select hyst rst_n flag select select_n vdd vss
+bselect  select   vss   v = v(vdd) * u(v(hyst) - 0.5 * v(vdd)) * u(v(rst_n) - 0.5 * v(vdd)) * u(v(flag) - 0.5 * v(vdd))
+bselectn select_n vss   v = v(vdd) - v(select)
+.ends select
 
 .func closed(gate) {0.5 * (1 + tanh((gate - 0.9) / 0.02)) / 100 + 1e-12}
 

@@ -8,7 +8,7 @@
 * UV trip (vref + offset) * 133/84, OV trip (vref + offset) * 133/76.
 .param offset=3m supply_gain=0.04
 
-.subckt monitor rail vref clk_in above_uv above_ov clk_logic vdd vss
+.subckt monitor rail vref clk_in hyst rst_n above_uv above_ov clk_logic vdd vss
 
 * ideal ladder
 r1       rail     uv_tap   49k

@@ -7,7 +7,7 @@
 * and a ladder node with a capacitor of its own, so the noise of inp minus
 * inn is sqrt(kT/C_inp + kT/C_inn), 111.4 uV at 27 C for the UV side, and a
 * deck that read the ladder nodes would give twice that.
-.subckt monitor rail vref clk_in above_uv above_ov clk_logic vdd vss
+.subckt monitor rail vref clk_in hyst rst_n above_uv above_ov clk_logic vdd vss
 rtap      rail     uv_tap   100k
 ctap      uv_tap   vss      0.25p
 rsw_tap   uv_tap   uv_inp   1k

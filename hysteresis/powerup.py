@@ -1,0 +1,173 @@
+# ------------------------------------------------------------------------------
+# powerup.py          PGOOD after power-up with hysteresis on
+# ------------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import itertools
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from latency.bench import BenchError, Conditions, run_deck
+from trip.bench import CLOCK_DELAY, CLOCK_EDGE, LOGIC_BAND, MONITOR_DRIVE
+from trip.waves import WaveError, crossing, read_wrdata, value_at
+
+# ------------------------------------------------------------------------------
+# Cases and timing
+# ------------------------------------------------------------------------------
+
+RAIL_LEVELS = (1.045, 0.955)    # V, inside the window and inside a hysteresis band
+RESET_CYCLES = 2
+CYCLES = 14                     # run length
+START_CHECK = 5e-9              # s, latch states read before the first clock edge
+
+# Each decision latch is q = above_uv or above_ov, a port of the monitor, and
+# q_n = above_uv_n or above_ov_n inside it.
+LATCH_NODES = {"uv": ("above_uv", "xmon.above_uv_n"), "ov": ("above_ov", "xmon.above_ov_n")}
+SAVED = ("pgood",) + tuple(node for pair in LATCH_NODES.values() for node in pair)
+
+DECK = """\
+powerup bench: PGOOD from time zero with hyst = 1, latch states forced
+.include "{header}"
+.include "{netlist}"
+.include "{monitor}"
+
+vsupply   vdd       0         dc {{vdd}}
+vrail     rail      0         dc {rail}
+vhyst     hyst      0         dc {{vdd}}
+vreset    rst_n     0         pwl(0 0 {reset} 0 {reset_end} {{vdd}})
+""" + MONITOR_DRIVE + """
+cpgood    pgood      0  5f
+cseen     clock_seen 0  5f
+
+.model to_logic  adc_bridge(in_low = {{vdd/2}} in_high = {{vdd/2}} rise_delay = 100p fall_delay = 100p)
+.model to_analog dac_bridge(out_low = 0 out_high = {{vdd}} out_undef = {{vdd/2}} t_rise = 100p t_fall = 100p)
+.model filter    d_cosim(simulation = "ivlng" sim_args = ["./deglitch_cosim.vvp"] delay = 100p)
+ain       [clk_logic rst_n above_uv above_ov] [clk_d rst_n_d above_uv_d above_ov_d] to_logic
+afilter   [clk_d rst_n_d above_uv_d above_ov_d] [pgood_d clock_seen_d] filter
+aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
+
+* The operating point is solved with the latches held here, so each starts
+* in its forced state; uic would also start the ladder and hold capacitors at 0 V.
+.ic {initial}
+
+.control
+save {saved}
+tran 0.1n {stop}
+wrdata {data} {saved}
+.endc
+.end
+"""
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    rail: float
+    above_uv: bool
+    above_ov: bool
+
+    @property
+    def tag(self):
+        return f"rail{round(self.rail * 1000)}_uv{int(self.above_uv)}_ov{int(self.above_ov)}"
+
+    @property
+    def states(self):
+        return {"uv": self.above_uv, "ov": self.above_ov}
+
+    def initial(self):
+        levels = []
+        for side, (q, q_n) in LATCH_NODES.items():
+            high = self.states[side]
+            levels += [f"v({q})={'{vdd}' if high else '0'}", f"v({q_n})={'0' if high else '{vdd}'}"]
+        return " ".join(levels)
+
+
+CASES = tuple(Case(rail, above_uv, above_ov)
+              for rail, above_uv, above_ov in itertools.product(RAIL_LEVELS, (False, True), (False, True)))
+
+
+def latest(found):
+    """The case whose PGOOD rose last, as (tag, cycles); the first wins a tie."""
+    if not found:
+        raise BenchError("no case was run")
+    return max(found, key=lambda pair: pair[1])
+
+
+def check_start(case, time, latches, vdd):
+    """Every latch node at START_CHECK must hold the level that .ic forced; latches maps node to wave."""
+    for side, (q, q_n) in LATCH_NODES.items():
+        for node, high in ((q, case.states[side]), (q_n, not case.states[side])):
+            level = value_at(time, latches[node], START_CHECK)
+            if not (level > (1 - LOGIC_BAND) * vdd if high else level < LOGIC_BAND * vdd):
+                raise BenchError(f"{case.tag}: {node} is {level:.3f} V at {START_CHECK * 1e9:.0f} ns, "
+                                 f"not the forced {int(high)}")
+
+
+def rise_cycles(case, time, pgood, vdd, period, released):
+    """Cycles from time zero to PGOOD rising through vdd/2; PGOOD must then stay up."""
+    if value_at(time, pgood, released) > vdd / 2:
+        raise BenchError(f"{case.tag}: PGOOD is high when the filter leaves reset")
+    rose = crossing(time, pgood, vdd / 2, released, falling=False)
+    if rose is None:
+        raise BenchError(f"{case.tag}: PGOOD never rose in {time[-1] / period:.0f} cycles")
+    fell = crossing(time, pgood, vdd / 2, rose, falling=True)
+    if fell is not None:
+        raise BenchError(f"{case.tag}: PGOOD fell again at {fell / period:.2f} cycles")
+    return rose / period
+
+
+def measure(folder, header, netlist, monitor, image, conditions):
+    paths = dict(header=Path(header).resolve(), netlist=Path(netlist).resolve(), monitor=Path(monitor).resolve())
+    for path in (*paths.values(), Path(image)):
+        if not path.is_file():
+            raise BenchError(f"missing input file {path}")
+    link = Path(folder) / "deglitch_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(Path(image).resolve())
+
+    # One ngspice run a case, because a d_cosim instance cannot be reset.
+    reset = RESET_CYCLES * conditions.period
+    lines, found = [], []
+    for case in CASES:
+        data = f"{case.tag}.txt"
+        text = DECK.format(rail=case.rail, reset=reset, reset_end=reset + 1e-9, initial=case.initial(),
+                           saved=" ".join(f"v({node})" for node in SAVED), data=data,
+                           stop=CYCLES * conditions.period, delay=CLOCK_DELAY, edge=CLOCK_EDGE, **paths)
+        run_deck(folder, f"{case.tag}.sp", text)
+        time_axis, (pgood, *latches) = read_wrdata(Path(folder) / data, len(SAVED))
+        check_start(case, time_axis, dict(zip(SAVED[1:], latches)), conditions.vdd)
+        cycles = rise_cycles(case, time_axis, pgood, conditions.vdd, conditions.period, reset + 1e-9)
+        found.append((case.tag, cycles))
+        lines.append(f"{case.tag}_cycles = {cycles:.3f}")
+    _, worst = latest(found)
+    lines.append(f"powerup_cycles = {worst:.3f}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hysteresis.powerup")
+    parser.add_argument("--monitor", default="analog/monitor.spice")
+    parser.add_argument("--image", default="build/deglitch_cosim.vvp")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    try:
+        if not args.header or not args.netlist:
+            raise BenchError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        lines = measure(args.folder, args.header, args.netlist, args.monitor, args.image, Conditions.from_environment())
+    except (BenchError, WaveError) as failure:
+        print(f"power-up bench failed: {failure}", file=sys.stderr)
+        return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - started + children.ru_utime + children.ru_stime
+    print("\n".join(lines + [f"cpu_s = {cpu:.1f}"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
