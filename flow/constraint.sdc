@@ -29,13 +29,14 @@ set_load             0.005 [all_outputs]
 # ------------------------------------------------------------------------------
 
 # above_uv and above_ov come from SR latches that switch after each comparator
-# decision. The comparator clock rises half a period (50 ns) after the
-# filter's edge. The earliest change follows it by the clock buffer and the
-# tail, about 1 ns (51 ns), and the latest by the 10 ns decision-time limit
-# (60 ns).
+# decision. The filter's edge is clk_in falling and the comparator's is clk_in
+# rising, so the flags change 30 ns to 80 ns after the filter's edge over the
+# datasheet's duty range of 20% to 70% at 10 MHz. The earliest change follows
+# the comparator's edge by the clock buffer and the tail, about 1 ns (31 ns),
+# and the latest by the 10 ns decision-time limit (90 ns).
 set flags [get_ports {above_uv above_ov}]
-set_input_delay -clock clk -max 60 $flags
-set_input_delay -clock clk -min 51 $flags
+set_input_delay -clock clk -max 90 $flags
+set_input_delay -clock clk -min 31 $flags
 
 # ------------------------------------------------------------------------------
 # Reset

@@ -151,6 +151,8 @@ def run_model(corner, monitor):
     out(f"noise_band_low_hz = {stage.low:.4g}")
     out(f"noise_band_high_hz = {stage.high:.4g}")
     out(f"kick_passes = {passes}")
+    out(f"replica_leak_pa = {divided.replica_leak * 1e12:.2f}")
+    out(f"replica_tolerance_uv = {divided.ref_tolerance * 1e6:.3f}")
     for name in blocks.SIDES:
         ratio, measured = divided.ratio(name), kicked.side(name)
         kick, trip = trips[name]
@@ -162,6 +164,7 @@ def run_model(corner, monitor):
         network = noise.network_noise(run, corner.header, corner.netlist, monitor, name, trip)
         nominal = trip_bench.UV_NOMINAL if name == "uv" else trip_bench.OV_NOMINAL
         out(f"{name}_ratio = {ratio:.8f}")
+        out(f"{name}_replica_error_uv = {getattr(divided, name + '_ref_error') * 1e6:.3f}")
         out(f"{name}_kick_rail_v = {measured.rail:.6f}")
         out(f"{name}_kick_mean_mv = {1000 * measured.kick:.4f}")
         out(f"{name}_kick_mv = {1000 * kick:.4f}")
