@@ -49,7 +49,8 @@ aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
 
 .control
 save v(pgood) v(vdd)
-tran 0.1n 14u
+* steps up to 1 ns between edges, as in the ripple deck
+tran 0.1n 14u 0 1n
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
 compose levels values 1.00 0.98 0.92 1.00 1.02 1.08 1.00

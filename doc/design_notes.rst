@@ -1018,3 +1018,125 @@ stays far inside the 5 mV limit, and the 0.7 mV budget, which holds on the
 CI seed at every corner and over 200 samples at fast, is missed on this
 draw at slow. No further attempt was made in this work.
 
+
+7. Hysteresis on channel 1
+==========================
+
+With hyst = 1 a comparator whose flag shows the rail outside the window
+samples the ladder node one unit inward (unit 83 for UV, unit 77 for OV),
+and its reference input the matching replica node. The select is made
+beside each latch (analog/select.spice) and is held on the trip nodes while
+the filter's rst_n is low. Figures come from ``signoff sim
+signoff/samara_watch.toml BENCH --corner CORNER`` with the comparator
+extracted unless named otherwise.
+
+7.1 Two sampling switches a side cost 46 devices
+------------------------------------------------
+
+Two sampling switches on each comparator input, each gated by the sampling
+phase and its select, need a gate pair per comparator (two NOR2 and an
+inverter), a NAND3 for the select and, because hyst and rst_n change at any
+time, a latch that loads the select only while the switches are open: about
+46 transistors for the two comparators. The input network instead places a
+select pair of switches ahead of the one sampling switch of each input
+(analog/sampler.spice). The select pair is static between decisions and
+changes only while the sampling switch is open, because the flags only move
+during a decision, so the held node never sees both ladder nodes and no
+select latch is needed. The price is a second switch in series with the
+held node, so the select switches are twice minimum width. The change adds
+24 transistors (eight select switches, two NAND3 and two inverters), from 90
+to 114 in the monitor.
+
+The table gives the tap time constant at slow (taps bench, clock held low)
+for the variants tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input network
+     - tap time constant, slow
+     - clocked tap lag, slow
+   * - one sampling switch (commit 9ce1215, CI)
+     - 38.1 ns
+     - 38.0 ns
+   * - select pair at 0.42 um ahead of it
+     - 40.0 ns
+     - 40.0 ns
+   * - select pair at 0.84 um ahead of it (kept)
+     - 39.5 ns
+     - 39.3 ns
+
+Only rst_n and hyst can move the select while the sampling switch is closed.
+Then the held node follows the newly selected node for the rest of the
+track phase, and the two select switches overlap for one inverter delay,
+which ties the two ladder nodes of one unit together for some tens of
+picoseconds on the tap and replica sides alike.
+
+7.2 Device count and CPU
+------------------------
+
+One nominal trip sample at tt took 82.3 s of CPU on the hysteresis netlist
+against 65.8 s on commit 9ce1215, both run side by side on the same loaded
+machine (``signoff sim signoff/samara_watch.toml trip --corner tt --samples
+0``, cpu_s), which is 0.69 s for each of the 24 added transistors. The ripple
+bench had a step ceiling of 0.1 ns, which ngspice takes from the print step
+when no ceiling is given, so its 100 us transient ran in at least a million
+steps. With a 1 ns ceiling the run at tt took 7.5 minutes against 21 minutes
+of wall time side by side, with no deassert in either and the closest
+approaches 21.84 mV and 19.60 mV against 21.76 mV and 19.36 mV (UV and OV,
+the coarser steps miss the extreme of the ripple by up to 0.24 mV). The
+window and step benches keep the 0.1 ns ceiling.
+
+7.3 The first decision after the operating point is inverted at slow
+--------------------------------------------------------------------
+
+The power-up bench (hysteresis/powerup.py) forces each latch state with .ic
+and starts from the operating point. At slow the first decision was wrong in
+every case: at 1.045 V it set above_uv = 0 and above_ov = 1, at 0.955 V it set
+above_ov = 1 with the OV tap 54 mV below the reference. A copy of the power-up
+deck with the comparator nodes saved (rail at 1.045 V, not kept) shows the
+cause. At the operating point the tails are off and the pair's common source
+sits at 0.19 V, below both gates, instead of the 1.2 V that it keeps between
+decisions. When the first pulse starts, the common source must charge by
+1.4 V through the minimum tail before the pair conducts (1.02 V 3.5 ns after
+the clock edge, 1.60 V after 9.5 ns), and the latch stage regenerates from its own imbalance before
+the pair has integrated: UV decided with its outp falling against 60 mV of
+the other sign. At tt and fast the common source charges fast enough and the
+first decision is right, and the second decision is right at every corner.
+
+The same holds after any pause of the clock long enough for the common source
+to leak down. The filter ignores the flags while rst_n is low, and the
+selects stay on the trip nodes then, so the datasheet asks for rst_n to be
+held low for at least two rising edges of clk_in after power-up or a clock
+restart. Every bench with the filter holds it for two cycles, and the
+power-up row checks the hysteresis case with both latch states forced.
+
+7.4 The replica check widened by the select switches' leakage
+-------------------------------------------------------------
+
+The model's divider block read the held reference inputs against vref, and
+their switches' junction leakage at 125 C put uv_inn 1.9 uV low at fast, so
+its tolerance had been widened to 20 uV. It now reads the replica's own
+nodes, but the select switches sit on them and pulled uv_ref 6.1 uV below
+vref at fast against a 1 uV tolerance (``signoff sim signoff/samara_watch.toml
+model --corner fast``). The check keeps 1 uV for everything except leakage
+and adds the most that the measured leakage can drop at any replica node: the
+current that the replica draws from the vref source times a quarter of the
+ladder's resistance (both ends at vref) plus the source's 1 kohm. A current
+above 1 nA fails as a wiring fault. A replica miswired to ground draws
+4.5 uA and fails, and the known-answer tests plant a 100 pA leak (passes,
+with the expected drop and bound) and unbalanced leaks that the bound does
+not cover (fail).
+
+7.5 The return search compared its settling one cycle early
+-----------------------------------------------------------
+
+The return search (hysteresis/bench.py) holds the rail at its start level
+for two decisions, steps it, and reads the flag four cycles later, which the
+worst clocked tap lag (40 ns at the crossings) sets for a 70 mV step settled
+to 10 uV. A run whose flag keeps its start state is checked for settling. A
+flat limit of 50 uV on the change of the held difference over the last
+cycle failed at slow with 55 uV although the error left at the read was
+about 5 uV, because the change over a cycle is the error at its start, not
+at its end. The limit is now the change that leaves 10 uV at the read,
+10 uV x (e^(T/lag) - 1) = 112 uV.

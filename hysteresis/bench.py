@@ -145,9 +145,9 @@ def largest_drift(drifts):
 class Monitor:
     """The monitor in one ngspice instance: each run starts at one rail level and steps to another.
 
-    The operating point can leave a decision latch metastable, and at slow
-    the first decision after it then read UV below with the rail at 1.00 V.
-    The rail therefore steps only after the second decision.
+    At the operating point the comparators' common source sits far below its
+    level between decisions, and at slow the first decision after it comes
+    out inverted. The rail therefore steps only after the second decision.
     """
 
     def __init__(self, session, conditions, cycles):

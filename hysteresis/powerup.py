@@ -56,7 +56,7 @@ aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
 
 .control
 save {saved}
-tran 0.1n {stop}
+tran 0.1n {stop} 0 1n
 wrdata {data} {saved}
 .endc
 .end

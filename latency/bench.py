@@ -132,7 +132,8 @@ aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
 .control
 * the rail goes along for the datasheet's plot
 save v(pgood) v(rail)
-tran 0.1n {stop}
+* steps up to 1 ns between edges: the latencies read the same as with 0.1 ns
+tran 0.1n {stop} 0 1n
 wrdata pgood.txt v(pgood) v(rail)
 .endc
 .end

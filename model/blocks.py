@@ -43,7 +43,7 @@ DECISION_WAIT = 0.2             # periods from the last clock edge to the end of
 DECIDED = 0.25                  # of the supply, farthest that a settled output may sit from its rail
 PWL_PAIRS = 6                   # time and value pairs a deck line
 
-# Every bisection step runs the trip search's three cycles and reads the last
+# Every bisection step runs the trip search's four cycles and reads the last
 # decision. The first cycle starts with the common source at its operating
 # point, far from the level it decays to between decisions, and a one-cycle
 # step read the offset 0.24 mV low at slow.

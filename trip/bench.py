@@ -29,7 +29,14 @@ FALLBACK = 0.020                # V, rail, for a sample whose trip point lies fu
 WAVE_BRACKET = 0.0008           # V, rail, either side of the quiet trip point; shifts stay under 0.7 mV
 WAVE_FALLBACK = 0.008           # V, rail, when the wave moves the trip point further
 RESOLUTION = 0.0002             # V, rail
-CYCLES = 3                      # 1 + 5 tau / T, tau of the slow ladder mode
+# The first decision starts with each comparator's common source at its
+# operating point (0.2 V at slow) instead of the 1.0 V it keeps between
+# decisions, and its kick leaves up to 6 mV across tap and replica at 1.62 V,
+# falling about sevenfold a cycle. A third decision still read 0.8 mV of it,
+# so the last decision read is the fourth. Each run ends once that decision
+# has settled, not at the end of its cycle.
+CYCLES = 4                      # the first decision, then 5 tau / T of the slow ladder mode
+READ_WAIT = 0.3                 # periods from the last clock edge to the end of a run
 WAVE_STEP = 0.1                 # V, supply square wave
 WAVE_EDGE = 1e-9                # s
 SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
@@ -172,7 +179,7 @@ class Monitor:
 
     def run(self, rail):
         self.session.command(f"alter vrail dc = {rail}")
-        self.session.command(f"tran 0.1n {CYCLES * self.conditions.period + CLOCK_DELAY - 1e-9}")
+        self.session.command(f"tran 0.1n {self.conditions.clock_edge(CYCLES - 1) + READ_WAIT * self.conditions.period}")
         return self.session.vector("time")
 
     def last_decision(self, side, time):
