@@ -1140,3 +1140,124 @@ cycle failed at slow with 55 uV although the error left at the read was
 about 5 uV, because the change over a cycle is the error at its start, not
 at its end. The limit is now the change that leaves 10 uV at the read,
 10 uV x (e^(T/lag) - 1) = 112 uV.
+
+8. Supply rejection at slow
+===========================
+
+The supply shift's worst case moved to slow with the sampled inputs: 0.50 mV
+on the CI seed, 0.94 mV on seed 2, and 1.69 mV over 200 samples. The shift
+showed as a level effect: the worst samples' quiet OV trip moved by more
+than a millivolt between vdd = 1.62 V and 1.72 V. This section separates the
+cause and records the attempts. Runs were made on commit 9ce1215 in a copy
+of the tree, with the comparator extracted, unless named otherwise.
+
+8.1 Separating runs
+-------------------
+
+Each run below is a quiet OV trip search at 0.02 mV resolution on one
+sample of seed 2 (sample 20010, the worst of that draw, OV shift 0.94 mV),
+at vdd = 1.62 V and 1.72 V, by a scratch copy of the trip search with the
+sample's own model header (not kept). One candidate is changed a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - trip at 1.62 V
+     - trip at 1.72 V
+     - move
+     - decision at 1.62 V
+   * - as built, three cycles a step
+     - 1.0520081 V
+     - 1.0531189 V
+     - +1.111 mV
+     - 7.63 ns
+   * - comparator inputs driven by ideal buffers from the held nodes
+     - 1.0536804 V
+     - 1.0537659 V
+     - +0.085 mV
+     - 5.97 ns
+   * - ideal buffers with both inputs lifted by 0.12 V (the headroom loss alone)
+     - 1.0535461 V
+     - 1.0536804 V
+     - +0.134 mV
+     - 8.23 ns
+   * - hold capacitors ten times larger (1.04 pF)
+     - 1.0539612 V
+     - 1.0537048 V
+     - -0.256 mV
+     - 6.32 ns
+   * - as built, seven cycles a step
+     - 1.0531189 V
+     - 1.0532288 V
+     - +0.110 mV
+     - 7.90 ns
+
+On sample 28 of the 200-sample draw the same search gives +1.477 mV as
+built and -0.098 mV with ideal buffers. The headroom loss alone moves the
+trip by 0.13 mV, so the bootstrap of the held inputs does not explain the
+shift. It does cost decision time: ideal inputs decide in 5.97 ns at slow
+against 7.63 ns. What explains the shift is the start of every search step.
+The step starts from the operating point, where the comparators' common
+source sits at 0.19 V instead of the 1.0 V to 1.15 V that it keeps between
+decisions (section 7.3), so the first decision kicks the held inputs far
+harder than the later ones. When the switches close, that charge reaches the
+tap and replica ladders unequally. The table gives tap minus replica before
+each decision of the as-built run, against its DC value, read from the same
+scratch runs with the nodes saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - 1.62 V
+     - +0.19 mV
+     - +6.10 mV
+     - +0.83 mV
+     - +0.24 mV
+     - +0.20 mV
+     - +0.20 mV
+     - +0.20 mV
+   * - 1.72 V
+     - +0.19 mV
+     - +0.68 mV
+     - +0.26 mV
+     - +0.20 mV
+     - +0.19 mV
+     - +0.19 mV
+     - +0.19 mV
+
+The third decision, which the search read, still carried 0.57 mV more of
+the first kick at 1.62 V than at 1.72 V, about 1.0 mV at the rail, which is
+nearly the whole move. The rising supply wave lifts vdd to 1.72 V early in
+the first decision, so that decision kicks less, and the quiet search at
+1.62 V takes the large kick: the difference was read as a supply shift of
+0.94 mV (sample 20010) and 1.69 mV (sample 28). Once the start has settled,
+the held common mode rises by 125 mV during a decision at 1.62 V and 151 mV
+at 1.72 V, and the held difference moves by 0.19 mV and 0.30 mV.
+
+8.2 Attempts
+------------
+
+The first attempt enlarged the hold capacitors from 0.11 pF to 0.15 pF
+(8.6 um square) in copies of the cell netlist, screened on the two worst
+samples with the three-cycle search. The OV decision improved from 7.63 ns
+to 7.22 ns, but the shift grew from 0.94 mV to 1.31 mV (sample 20010) and from
+1.69 mV to 1.81 mV (sample 28), because a larger capacitor holds more of the
+first kick. It was not kept.
+
+The second attempt reads the fourth decision of each step instead of the
+third (trip/bench.py, CYCLES = 4), and ends each run once that decision has
+settled, 0.3 of a period after its edge. On the circuit of commit 9ce1215,
+rerun sample by sample with the samples' own model headers, samples 28
+and 61 went from 1.69 mV and 1.19 mV to 0.10 mV and -0.10 mV, and the six
+samples at 0.70 mV to 0.30 mV or less. On seed 2 at slow the worst shift went
+from 0.94 mV to 0.10 mV (OV) and the trip error moved by 0.03 points at most.
+It is kept. No third attempt was needed.
