@@ -681,3 +681,130 @@ another seed at fast, before the sampled inputs, gave -2.01% (UV) and
 (the nominal sample at fast reads +0.01% on both sides, against about -0.2%
 before), and the sigma is a little lower.
 
+
+9. Review of the sampled inputs
+===============================
+
+The sampled monitor (commit 9ce1215) was run as CI runs it and against
+checks that the project had not seen, among them a fixed draw of 200
+samples at slow and the decision bench with a short clk_in high time. The
+fixes below landed with hysteresis on channel 1 (design notes 7 and 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R9
+     - The held inputs bootstrap during each decision (0.59 V to 1.11 V at
+       fast), taken as the likely cause of the slower decision and of the
+       supply shift at slow.
+     - medium
+     - Separating runs with ideal buffers holding the inputs (design notes
+       8.1): the headroom loss alone moves the worst sample's trip by
+       0.13 mV, so it is not the cause of the shift; it costs 1.7 ns of
+       decision time at slow (7.63 ns against 5.97 ns).
+     - scratch runs of design notes 8.1; ``decision`` bench at slow.
+     - decision time met (10 ns); the stretch row stays open.
+   * - R10
+     - The supply shift's tail moved to slow, as a level effect.
+     - high
+     - The level effect was the start of each search step: the first
+       decision after the operating point kicks the ladders hard, and the
+       third decision still read 0.8 mV of it at 1.62 V. The search reads the
+       fourth decision (design notes 8.2).
+     - ``make mismatch-200 MISMATCH_CORNER=slow``, before and after (section
+       11); ``trip`` bench at every corner.
+     - {{R10_STATUS}}
+   * - R11
+     - The replica check was widened to 20 uV.
+     - low
+     - The replica's own nodes are read at 1 uV plus the most that the
+       leakage the deck measures can drop there (design notes 7.4).
+     - model block tests (a 100 pA leak passes, unbalanced leaks and a
+       miswired replica fail); ``model`` bench at every corner.
+     - met: uv_ref 6.1 uV below vref at fast within a bound of {{R11_BOUND}}.
+   * - R12
+     - The decision bench typed its own switches and capacitors.
+     - low
+     - One cell for a comparator input, analog/sampler.spice (select pair,
+       sampling switch, hold capacitor), used by the hold network and by
+       benches/decision.sp.
+     - ``decision`` bench in both configurations.
+     - met.
+   * - R13
+     - clk_in timing was not stated.
+     - low
+     - The datasheet states a minimum high time of 20 ns, a minimum low time
+       of 30 ns and a duty range of 20% to 70% at 10 MHz. Below 20 ns high
+       the switches close before the comparator's reset, and below 15 ns low
+       the pulse shortens and the switches close before the reset. The
+       filter's constraints cover the whole range (flags 31 ns to 90 ns after
+       its edge).
+     - own rows decision_shortest_high and decision_shortest_low
+       (``decision`` bench with clk_in high for 20 ns and for 70 ns) at every
+       corner; ``flow`` bench.
+     - {{R13_STATUS}}
+
+10. Findings of the hysteresis work
+===================================
+
+Building hysteresis on channel 1 turned up the cases below (design notes 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - Two sampling switches on each input need gates, a select latch and
+       46 transistors, about 1.4 times the sampled monitor's CPU.
+     - high
+     - A select pair ahead of the one sampling switch of each input, which
+       changes only while that switch is open: 24 transistors. Twice-minimum
+       select switches keep the tap time constant at 39.5 ns at slow.
+     - ``taps`` bench at every corner; one trip sample timed; CI CPU.
+     - {{H1_STATUS}}
+   * - H2
+     - The first decision after the operating point is inverted at slow,
+       and its kick leaves up to 6 mV across tap and replica.
+     - high
+     - rst_n held low for at least two rising clk_in edges after power-up
+       or a clock restart (datasheet section 5.4), which the filter and the
+       selects already ignore; the trip search reads the fourth decision.
+     - own row powerup_hysteresis (reset two cycles, both latch states
+       forced); ``trip`` bench.
+     - {{H2_STATUS}}
+   * - H3
+     - The filter's constraints assumed a 50% clk_in duty.
+     - medium
+     - Flag input delays of 31 ns to 90 ns, over the stated duty range.
+     - ``flow`` bench.
+     - met: setup slack 8.42 ns at slow, hold 0.22 ns at fast.
+   * - H4
+     - A step ceiling of 0.1 ns, taken from the print step, made the ripple,
+       window and step runs take a step every 0.1 ns over tens of
+       microseconds.
+     - medium
+     - A 1 ns ceiling in those decks and in the power-up bench, checked
+       against the 0.1 ns runs (design notes 7.2). The threshold searches
+       keep 0.1 ns: a 1 ns ceiling moved the nominal trip at slow by 1.6 mV.
+     - ``ripple``, ``window`` and ``step`` benches.
+     - met: the same latencies to 0.001 cycle at slow, no deassert.
+   * - H5
+     - A listed cell that another listed cell instantiates is defined twice
+       in the netlist that signoff writes (sampler inside hold_network).
+     - low
+     - None needed: the copies are the same file, and ngspice keeps the first.
+     - every bench's cells.spice.
+     - noted.

@@ -2,15 +2,13 @@
 # bench.py            trip and return thresholds with hysteresis on
 # ------------------------------------------------------------------------------
 
-import argparse
 import dataclasses
 import math
-import os
 import sys
 import time
 from pathlib import Path
 
-from trip.bench import CLOCK_DELAY, CLOCK_EDGE, LOGIC_BAND, MONITOR_DRIVE, RESOLUTION, Conditions
+from trip.bench import LOGIC_BAND, MONITOR_DRIVE, RESOLUTION, Conditions, monitor_arguments, write_deck
 from trip.search import SearchError, bisect_near, error_pct
 from trip.session import Session, SimulationError
 from trip.waves import value_at
@@ -229,30 +227,15 @@ def search_sample(monitor):
     return lines
 
 
-def write_deck(folder, header, netlist, monitor):
-    for path in (header, netlist, monitor):
-        if not Path(path).is_file():
-            raise SimulationError(f"missing input file {path}")
-    deck = Path(folder) / "hysteresis.sp"
-    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                                monitor=Path(monitor).resolve(), delay=CLOCK_DELAY, edge=CLOCK_EDGE))
-    return deck
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hysteresis")
-    parser.add_argument("--monitor", default="analog/monitor.spice")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = monitor_arguments("python3 -m hysteresis").parse_args(argv)
     started = time.process_time()
     try:
         if not args.header or not args.netlist:
             raise SimulationError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
         conditions = Conditions.from_environment()
         cycles = settle_cycles(largest_step(conditions), conditions.period)
-        deck = write_deck(args.folder, args.header, args.netlist, args.monitor)
+        deck = write_deck(args.folder, args.header, args.netlist, args.monitor, DECK, "hysteresis.sp")
         with open(Path(args.folder) / "ngspice.log", "w") as log:
             session = Session(log)
             session.load(deck)

@@ -2,17 +2,15 @@
 # powerup.py          PGOOD after power-up with hysteresis on
 # ------------------------------------------------------------------------------
 
-import argparse
 import dataclasses
 import itertools
-import os
 import resource
 import sys
 import time
 from pathlib import Path
 
-from latency.bench import BenchError, Conditions, run_deck
-from trip.bench import CLOCK_DELAY, CLOCK_EDGE, LOGIC_BAND, MONITOR_DRIVE
+from latency.bench import FILTER_LOOP, BenchError, Conditions, run_deck
+from trip.bench import CLOCK_DELAY, CLOCK_EDGE, LOGIC_BAND, MONITOR_DRIVE, monitor_arguments
 from trip.waves import WaveError, crossing, read_wrdata, value_at
 
 # ------------------------------------------------------------------------------
@@ -39,17 +37,7 @@ vsupply   vdd       0         dc {{vdd}}
 vrail     rail      0         dc {rail}
 vhyst     hyst      0         dc {{vdd}}
 vreset    rst_n     0         pwl(0 0 {reset} 0 {reset_end} {{vdd}})
-""" + MONITOR_DRIVE + """
-cpgood    pgood      0  5f
-cseen     clock_seen 0  5f
-
-.model to_logic  adc_bridge(in_low = {{vdd/2}} in_high = {{vdd/2}} rise_delay = 100p fall_delay = 100p)
-.model to_analog dac_bridge(out_low = 0 out_high = {{vdd}} out_undef = {{vdd/2}} t_rise = 100p t_fall = 100p)
-.model filter    d_cosim(simulation = "ivlng" sim_args = ["./deglitch_cosim.vvp"] delay = 100p)
-ain       [clk_logic rst_n above_uv above_ov] [clk_d rst_n_d above_uv_d above_ov_d] to_logic
-afilter   [clk_d rst_n_d above_uv_d above_ov_d] [pgood_d clock_seen_d] filter
-aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
-
+""" + MONITOR_DRIVE + FILTER_LOOP + """
 * The operating point is solved with the latches held here, so each starts
 * in its forced state; uic would also start the ladder and hold capacitors at 0 V.
 .ic {initial}
@@ -148,12 +136,8 @@ def measure(folder, header, netlist, monitor, image, conditions):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hysteresis.powerup")
-    parser.add_argument("--monitor", default="analog/monitor.spice")
+    parser = monitor_arguments("python3 -m hysteresis.powerup")
     parser.add_argument("--image", default="build/deglitch_cosim.vvp")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     started = time.process_time()
     try:

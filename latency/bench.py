@@ -2,7 +2,6 @@
 # bench.py            PGOOD latency after rail steps, five clock phases
 # ------------------------------------------------------------------------------
 
-import argparse
 import dataclasses
 import math
 import os
@@ -11,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from trip.bench import MONITOR_DRIVE
+from trip.bench import MONITOR_DRIVE, monitor_arguments
 from trip.session import ERROR_LINE
 from trip.waves import WaveError, crossing, read_wrdata, value_at
 
@@ -115,10 +114,9 @@ wrdata taps.txt v(xmon.uv_tap)-v(xmon.uv_ref) v(xmon.ov_tap)-v(xmon.ov_ref) v(xm
 .end
 """
 
-FILTER = """\
-step bench: PGOOD latency
-{sources}
-vreset    rst_n     0         pwl(0 0 {reset} 0 {reset_end} {{vdd}})
+# The deglitch filter in the loop through d_cosim, with its image linked into
+# the run folder, and the loads on PGOOD and the edge-count output
+FILTER_LOOP = """\
 cpgood    pgood      0  5f
 cseen     clock_seen 0  5f
 
@@ -128,7 +126,13 @@ cseen     clock_seen 0  5f
 ain       [clk_logic rst_n above_uv above_ov] [clk_d rst_n_d above_uv_d above_ov_d] to_logic
 afilter   [clk_d rst_n_d above_uv_d above_ov_d] [pgood_d clock_seen_d] filter
 aout      [pgood_d clock_seen_d] [pgood clock_seen] to_analog
+"""
 
+FILTER = """\
+step bench: PGOOD latency
+{sources}
+vreset    rst_n     0         pwl(0 0 {reset} 0 {reset_end} {{vdd}})
+""" + FILTER_LOOP + """
 .control
 * the rail goes along for the datasheet's plot
 save v(pgood) v(rail)
@@ -265,12 +269,8 @@ def measure(folder, header, netlist, monitor, image, conditions, hyst=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m latency")
-    parser.add_argument("--monitor", default="analog/monitor.spice")
+    parser = monitor_arguments("python3 -m latency")
     parser.add_argument("--image", default="build/deglitch_cosim.vvp")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--hyst", default=os.environ.get("SIGNOFF_HYST", "0"), help="hysteresis mode pin, 0 or 1")
     args = parser.parse_args(argv)
     try:

@@ -73,7 +73,7 @@ def larger(first, second):
 
 def transistor_trips(folder, header, netlist, monitor, conditions):
     """Quiet trip points of the whole monitor, searched as the trip bench does."""
-    deck = trip_bench.write_deck(folder, header, netlist, monitor, conditions)
+    deck = trip_bench.write_deck(folder, header, netlist, monitor)
     trips = {}
     with open(Path(folder) / "trip_ngspice.log", "w") as log:
         session = Session(log)

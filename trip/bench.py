@@ -293,22 +293,28 @@ def search_sample(monitor, plan, sweep=False):
     return lines
 
 
-def write_deck(folder, header, netlist, monitor, conditions):
+def write_deck(folder, header, netlist, monitor, template=DECK, name="trip.sp"):
     for path in (header, netlist, monitor):
         if not Path(path).is_file():
             raise SimulationError(f"missing input file {path}")
-    deck = Path(folder) / "trip.sp"
-    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                                monitor=Path(monitor).resolve(), delay=CLOCK_DELAY, edge=CLOCK_EDGE))
+    deck = Path(folder) / name
+    deck.write_text(template.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                                    monitor=Path(monitor).resolve(), delay=CLOCK_DELAY, edge=CLOCK_EDGE))
     return deck
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m trip")
+def monitor_arguments(prog):
+    """Command line of a bench on the whole monitor: its netlist, the cells, the model header, the folder."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--monitor", default="analog/monitor.spice")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    return parser
+
+
+def main(argv=None):
+    parser = monitor_arguments("python3 -m trip")
     parser.add_argument("--positions", default=str(edges.POSITIONS), help="worst edge positions by corner")
     args = parser.parse_args(argv)
     started = time.process_time()
@@ -318,7 +324,7 @@ def main(argv=None):
         conditions = Conditions.from_environment()
         fractions = os.environ.get("TRIP_EDGE_FRACTIONS", "").strip()
         plan = edge_plan(os.environ.get("SIGNOFF_CORNER", ""), args.positions, fractions)
-        deck = write_deck(args.folder, args.header, args.netlist, args.monitor, conditions)
+        deck = write_deck(args.folder, args.header, args.netlist, args.monitor)
         with open(Path(args.folder) / "ngspice.log", "w") as log:
             session = Session(log)
             session.load(deck)

@@ -18,18 +18,30 @@ never reaches the ladder, the reference pin or the other comparator.
 Cross-coupled NAND latches hold each decision, and a deglitch filter in
 SystemVerilog turns the two flags into PGOOD.
 
+With the hyst pin high, a comparator whose flag shows the rail outside the
+window samples the ladder node one unit inward, so the rail must come back
+past a return threshold (0.96145 V or 1.03636 V) before the flag changes
+again. The trip points themselves do not move. While the filter's rst_n is
+low the comparators stay on the trip nodes, so the first decisions after
+power-up set every flag from the trip points. With hyst low the monitor is
+the specified one, and every locked row is judged in that state.
+
 ## 1 Block diagram
 
 ```
- rail --49u--+-- uv_tap --8u--+-- ov_tap --76u-- vss       divider, 133 res_high_po units
- vref --49u--+-- uv_ref --8u--+-- ov_ref --76u-- vref      replica ladder, no DC current
+ rail --49u--+-- uv_tap --1u--+-- uv_return --6u--+-- ov_return --1u--+-- ov_tap --76u-- vss   divider
+ vref --49u--+-- uv_ref --1u--+-- (return)  --6u--+-- (return)  --1u--+-- ov_ref --76u-- vref  replica
 
- uv_tap --S--+-- uv_inp --+                               S: NMOS switch, gate sample
- uv_ref --S--+-- uv_inn --+--> comparator --> sr_latch --> above_uv --+
-             C 0.11 pF                                                |
- ov_tap --S--+-- ov_inp --+                                           |
- ov_ref --S--+-- ov_inn --+--> comparator --> sr_latch --> above_ov --+--> deglitch --> PGOOD
-             C 0.11 pF
+ trip --P(select_n)--+                              P: select pair, static between decisions
+                     +-- node --S(sample)--+-- held --> comparator input
+ return --P(select)--+                     C 0.11 pF      S: sampling switch
+
+ uv_tap/uv_return --> uv_inp -+
+ uv_ref/ref return -> uv_inn -+--> comparator --> sr_latch --> above_uv ---+--> deglitch --> PGOOD
+ ov_tap/ov_return --> ov_inp -+                                            |
+ ov_ref/ref return -> ov_inn -+--> comparator --> sr_latch --> above_ov ---+
+ hyst, rst_n, above_uv_n --> select --> uv_select        (tap and replica alike)
+ hyst, rst_n, above_ov   --> select --> ov_select
  clk_in --> clock_buffer --> clk, clk_n (comparator pulse), sample (switches),
                              clk_logic (deglitch)
 ```
@@ -39,15 +51,27 @@ The unit resistor (u) is one res_high_po device of the kit's characterised
 each unit is its own instance so that it draws its own mismatch. The
 `current` bench at tt draws 3.32 uA from the 1.00 V rail, so a unit is
 about 2.26 kohm there and the ladder 301 kohm. The tap ratios are exact:
-84/133 = 0.6/0.95 and 76/133 = 0.6/1.05.
+84/133 = 0.6/0.95 and 76/133 = 0.6/1.05, and the return nodes give
+0.6 x 133/83 = 0.96145 V and 0.6 x 133/77 = 1.03636 V.
+
+Each comparator input (analog/sampler.spice) picks its trip or return node
+through a select pair that sits ahead of the sampling switch. The select
+only moves with a flag, and a flag only moves while the comparator decides,
+when the sampling switch is open, so the held node never sees two ladder
+nodes at once. The select is hyst and rst_n and not above_uv for UV, and hyst
+and rst_n and above_ov for OV (analog/select.spice), and one select drives
+the tap and the replica side of its comparator.
 
 The clock buffer turns each rising edge of clk_in into a comparator pulse of
 10 ns at tt (7.2 ns at fast, 15.8 ns at slow), timed by one RC section of
 the kit's resistor and MIM capacitor. The sampling phase falls just before
 the pulse and rises once the comparator's reset has finished, so the
 switches stay open 11.9 ns a cycle at tt and 18.6 ns at slow (design notes
-6.1). clk_logic
-still rises at the falling edge of clk_in.
+6.1). clk_logic still rises at the falling edge of clk_in. clk_in must stay
+high for at least 20 ns and low for at least 30 ns, a duty of 20% to 70% at
+10 MHz, and rst_n must be held low for at least two rising edges of clk_in
+after power-up or a clock restart, because the first decision after a long
+pause comes out inverted at slow (design notes 7.3).
 
 ## 2 Pins
 
@@ -58,6 +82,8 @@ The deglitch filter is rtl/deglitch.sv.
 |---|---|---|
 | rail | in | monitored 1.0 V rail, loaded by the 133-unit ladder, about 300 kohm |
 | vref | in | 0.6 V reference, source impedance 1 kohm or less |
+| hyst | in | static mode pin at vdd levels; 1 turns on hysteresis, 0 gives the specified monitor |
+| rst_n | in | the filter's reset, active low; while low the comparators sample the trip nodes |
 | clk_in | in | 10 MHz sample clock, 0 V to vdd |
 | above_uv | out | 1 while the rail is above the UV trip point |
 | above_ov | out | 1 while the rail is above the OV trip point |
