@@ -255,6 +255,49 @@ The window bench was run at the four crossings in the same way (``signoff
 sim crossings/crossings.toml window``): 0 wrong PGOOD states and 20 filter
 clock edges in the first 20 cycles at each of them.
 
+4.3 Hysteresis
+--------------
+
+Hysteresis on channel 1 added a select pair ahead of every sampling switch
+and a select gate beside each latch (design notes 7). The decision, taps,
+kick, current and window benches were run again at the four crossings on
+commit 6ff26ed with ``make crossings`` in a copy of the tree, extracted.
+With those corners named, the window walk ran with hyst = 1 as well, and the
+decision bench with clk_in high for 20 ns and for 70 ns. The first table
+gives the comparator and the input network.
+
+=========================  ==========  ===============  ==========  ==========
+Crossing                   decision    lowest, highest  tau         tap lag
+=========================  ==========  ===============  ==========  ==========
+ff_hot_low_supply          2.712 ns    -0.035, +0.070   25.2 ns     23.3 ns
+ss_hot_high_supply         2.644 ns    -0.029, +0.078   41.4 ns     38.6 ns
+ss_cold_passives_low       7.172 ns    -0.044, +0.057   23.9 ns     20.1 ns
+ff_hot_passives_high       1.904 ns    -0.033, +0.080   41.4 ns     39.0 ns
+=========================  ==========  ===============  ==========  ==========
+
+The second table gives the kick bench's residues and decision gaps, the vref
+pin's swing and the analog current.
+
+=========================  ===============  ===============  ==========  ==========
+Crossing                   residue uv, ov   gap uv, ov       vref pin    current
+=========================  ===============  ===============  ==========  ==========
+ff_hot_low_supply          0.035, 0.098 mV  0.035, 0.092 mV  0.68 mV     11.90 uA
+ss_hot_high_supply         -0.008, 0.048    -0.008, 0.045    0.25 mV     13.05 uA
+ss_cold_passives_low       0.005, 0.039     0.006, 0.039     0.19 mV     8.88 uA
+ff_hot_passives_high       -0.013, 0.076    -0.010, 0.071    0.39 mV     15.39 uA
+=========================  ===============  ===============  ==========  ==========
+
+Every row is met except the stretch decision time, 7.17 ns at
+ss_cold_passives_low, which is listed in signoff/pending. The decision with
+clk_in high for 20 ns reads 7.172 ns there and with it low for 30 ns
+7.169 ns. The window walk gives 0 wrong PGOOD states at every crossing with
+hyst = 0 and with hyst = 1, and 20 filter clock edges. The select pair in
+series with each sampling switch lengthens the tap time constant by 1.2 ns
+at the two hot crossings with high passives, to 41.4 ns against the 50 ns
+limit. The current is stated at typical only, so its row, which signoff
+judges at these corners too, reads above 12 uA at the two hot crossings at
+high supply, as it did before (section 4.2).
+
 5. First run, schematic comparator
 ==================================
 

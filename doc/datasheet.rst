@@ -26,18 +26,29 @@ NAND latches hold each decision, and a synchronous deglitch filter deasserts
 PGOOD on the 4th consecutive out-of-window sample and asserts it on the 8th
 consecutive in-window sample.
 
+With the hyst pin high, a comparator whose flag shows the rail outside the
+window samples the ladder node one unit inward, and its reference input the
+matching replica node, so the rail must come back past a return threshold
+before the flag changes again (section 4.4). Each comparator input picks
+its node through a select pair ahead of its sampling switch, which changes
+only while that switch is open.
+
 .. code-block:: text
 
-    rail --49u--+-- uv_tap --8u--+-- ov_tap --76u-- vss     divider, 133 res_high_po units
-    vref --49u--+-- uv_ref --8u--+-- ov_ref --76u-- vref    replica ladder, no DC current
+    rail --49u-- uv_tap --1u-- uv_return --6u-- ov_return --1u-- ov_tap --76u-- vss    divider
+    vref --49u-- uv_ref --1u-- (return)  --6u-- (return)  --1u-- ov_ref --76u-- vref   replica
 
-    uv_tap, uv_ref --S--+--C-- uv_inp, uv_inn --> comparator --> sr_latch --> above_uv --+
-    ov_tap, ov_ref --S--+--C-- ov_inp, ov_inn --> comparator --> sr_latch --> above_ov --+
-                                                                         deglitch --> PGOOD
+    trip   --P(select_n)--+
+                          +-- S(sample) --+--C-- held input --> comparator
+    return --P(select)----+
+
+    uv inputs --> comparator --> sr_latch --> above_uv --+
+    ov inputs --> comparator --> sr_latch --> above_ov --+--> deglitch --> PGOOD
+    uv_select = hyst . rst_n . above_uv_n      ov_select = hyst . rst_n . above_ov
     clk_in --> clock_buffer --> clk, clk_n (pulse), sample (switches S), clk_logic
 
-    S: nfet_01v8_lvt, 0.42 um by 0.15 um      C: cap_mim_m3_1, 0.11 pF
-    u: res_high_po_1p41, l = 8.62 um, 2.26 kohm at tt
+    P: nfet_01v8_lvt, 0.84 um by 0.15 um     S: nfet_01v8_lvt, 0.42 um by 0.15 um
+    C: cap_mim_m3_1, 0.11 pF                 u: res_high_po_1p41, l = 8.62 um, 2.26 kohm at tt
 
 The clock buffer turns each rising edge of clk_in into a comparator pulse
 timed by one RC section of the kit's resistor and MIM capacitor. The
@@ -90,11 +101,15 @@ Pin           Direction  Description
 rail          in         monitored 1.0 V rail, loaded by the ladder (about 300 kohm at tt)
 vref          in         0.6 V reference, source impedance 1 kohm or less
 clk_in        in         10 MHz sample clock, 0 V to vdd
-above_uv      out        1 while the rail is above the UV trip point
-above_ov      out        1 while the rail is above the OV trip point
+above_uv      out        1 while the rail is above the UV trip point (the UV return threshold
+                         once cleared, with hyst = 1)
+above_ov      out        1 while the rail is above the OV trip point (the OV return threshold
+                         once set, with hyst = 1)
 clk_logic     out        filter clock, rises at the falling edge of clk_in
 vdd, vss      supply     1.62 V to 1.98 V, shared with switching logic
-rst_n         in         filter reset, active low, released on clk_logic
+hyst          in         static mode pin at vdd levels, 1 turns on hysteresis
+rst_n         in         filter reset, active low, released on clk_logic; while low the
+                         comparators sample the trip nodes
 pgood         out        filter output, 0 in reset
 ============  =========  ===================================================================
 
@@ -196,6 +211,32 @@ The analog current from vdd and the rail, divider included, is 10.99 uA at
 tt and 10 MHz (extracted, current bench), against 12 uA. The divider draws
 3.32 uA of it from the rail.
 
+4.4 Hysteresis
+--------------
+
+With hyst = 1 each comparator returns on the ladder node one unit inward of
+its trip tap while its flag shows the rail outside the window. The trip
+points do not move. The thresholds below are searched on the nominal
+sample, each trip search step starting inside the window and each return
+search step outside it, with enough cycles after the step for the held
+input to settle to 10 uV at the rail (extracted, returns bench).
+
+==========================  ==========  ==============  ==============  ==============  =========
+Threshold                   nominal     tt              slow            fast            Limit
+==========================  ==========  ==============  ==============  ==============  =========
+{HYST_ROWS}
+==========================  ==========  ==============  ==============  ==============  =========
+
+The width is read in steps of the search (0.2 mV at the rail, 1.4% of the
+width). While rst_n is low both selects stay on the trip nodes, so the first
+decisions after power-up set every flag from the trip points, and a flag
+that starts wrong inside a hysteresis band is corrected. With the rail at
+1.045 V and at 0.955 V and every combination of latch states forced at time
+zero, PGOOD asserts {POWERUP} cycles after time zero at worst, against 12
+(extracted, powerup bench, rst_n low for two cycles). With hyst = 1 the
+latencies at slow are {HYST_LATENCY} (step bench), and the window walk
+at tt gives no wrong PGOOD state (window bench).
+
 5. Timing
 =========
 
@@ -247,16 +288,46 @@ input's error falls each cycle as a time constant of 28.0 ns, 38.0 ns and
 
 The filter is routed by the kit's stock OpenROAD flow on sky130hd and timed
 at the slow and fast Liberty corners with a 5% derate, clk_logic at 10 MHz
-(flow bench). The flags arrive 51 ns to 60 ns after the filter's clock
-edge, half a period after the comparator's edge.
+(flow bench). The flags are taken to arrive 31 ns to 90 ns after the
+filter's clock edge, which covers a clk_in duty of 20% to 70% (section 5.4).
 
 =====================  ==================  ==================  =======
 Figure                 slow (ss, 1.60 V)   fast (ff, 1.95 V)   Limit
 =====================  ==================  ==================  =======
-setup slack            38.42 ns            39.36 ns            0
+setup slack            8.42 ns             9.36 ns             0
 hold slack             0.81 ns             0.22 ns             0
 violations             0                   0                   0
 =====================  ==================  ==================  =======
+
+5.4 Clock and reset
+-------------------
+
+The comparator pulse ends at the earlier of its RC delay and the falling
+edge of clk_in, and the sampling switches close at the later of the
+comparator's reset and clk_in falling. The filter samples the flags at the
+falling edge of clk_in. The limits below follow from runs of the decision,
+kick and taps benches with the clk_in high time as a parameter, at tt, slow
+and fast and at the four crossings (schematic scratch decks, extracted
+comparator).
+
+==================  =============  ========================================================
+Figure              Value          Basis
+==================  =============  ========================================================
+high time, minimum  20 ns          below it the switches close before the comparator's
+                                   reset and the kick reaches the ladder (at 10 ns high the
+                                   held input returns 124 mV high at slow, against 0.8 mV)
+low time, minimum   30 ns          the RC node recovers within 5% of its pulse width; below
+                                   15 ns the switches close before the reset at slow
+duty at 10 MHz      20% to 70%     from the two minimums
+rst_n after start   two rising     the first decision after power-up or a clock restart
+                    clk_in edges   comes out inverted at slow (design notes 7.3)
+==================  =============  ========================================================
+
+With clk_in high for 20 ns the decision at 1 mV takes {HIGH20} at slow, and
+with it low for 30 ns {LOW30} (extracted, decision bench, own rows
+decision_shortest_high and decision_shortest_low at every corner). The
+filter's constraints take the flags 31 ns to 90 ns after its clock edge,
+which covers the duty range (section 5.3).
 
 6. Noise
 ========
@@ -326,10 +397,10 @@ Block                      Area               Basis
 two comparators            1212 um2           2 x 606 um2, drawn (layout)
 divider and replica        9200 um2           266 res_high_po units of 1.41 um by 8.62 um at a 2.6 um by 13.3 um pitch, estimate
 hold capacitors            280 um2            4 cap_mim_m3_1 of 7.2 um square at 8.4 um pitch, estimate
-sampling switches          10 um2             4 minimum nfet_01v8_lvt, estimate
-clock buffer and latches   150 um2            about twelve gates of standard-cell size, and the pulse delay's 200 um resistor and 16 um2 capacitor, estimate
+sampling and select        30 um2             4 minimum and 8 twice-minimum nfet_01v8_lvt, estimate
+clock buffer, latches      190 um2            about sixteen gates of standard-cell size (the two selects among them), and the pulse delay's 200 um resistor and 16 um2 capacitor, estimate
 deglitch filter            3025 um2           die of the routed filter, 16% of its core used (flow)
-total                      about 13900 um2    estimate
+total                      about 14000 um2    estimate
 =========================  =================  ============================================================
 
 The hold capacitors can sit above the ladder on metal 3, which would take

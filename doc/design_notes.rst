@@ -1141,6 +1141,60 @@ about 5 uV, because the change over a cycle is the error at its start, not
 at its end. The limit is now the change that leaves 10 uV at the read,
 10 uV x (e^(T/lag) - 1) = 112 uV.
 
+7.6 clk_in timing
+-----------------
+
+The comparator pulse ends at the earlier of its RC delay and clk_in
+falling, and the filter reads the flags at clk_in falling, so the high and
+low times of clk_in bound the monitor. Scratch copies of the decision, kick
+and taps benches with the high time as a parameter (``--at high=...``,
+commit 9ce1215, extracted comparator, not kept) gave the figures below at
+slow. The decision completes down to a 7 ns high time (6.63 ns, and no
+decision at 6.5 ns), with the flag settled 0.33 ns before the filter's
+edge at 7 ns and 3.12 ns at 10 ns. The limit is set instead by the
+switches. Below the sampling window (18.6 ns at slow, 11.9 ns at tt, 8.6 ns
+at fast) ``sample`` rises with clk_in falling, 0.17 ns before clk falls, so
+the switches close before the reset and the kick reaches the ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk_in high
+     - decision, slow
+     - held input's return after reset, slow
+     - uv_tap peak to peak, slow
+     - held input's return, tt
+   * - 50 ns
+     - 7.27 ns
+     - 0.76 mV
+     - 9.8 mV
+     - 32 mV
+   * - 20 ns
+     - 7.28 ns
+     - 
+     - 
+     - 
+   * - 10 ns
+     - 6.84 ns
+     - 124 mV
+     - 58 mV
+     - 293 mV
+
+At 20 ns high the switches still close 1.4 ns to 2.5 ns after the reset at
+tt, slow, fast and the four crossings, and the kick figures equal those at
+50%. A short low time leaves the RC node short of its full level at the
+next edge and shortens the pulse. At slow the pulse is 15.82 ns at 50 ns
+low, 15.13 ns at 30 ns, 13.84 ns at 20 ns and 9.36 ns at 10 ns, where the
+switches close 0.68 ns before the reset. The tracking time grows rather than
+shrinks, because ``sample`` rises once the RC node has fallen. At 30 ns low
+the clocked tap lag (37.6 ns) and the kick residues keep their values. The
+datasheet therefore states 20 ns high, 30 ns low and a duty of 20% to 70% at
+10 MHz. The filter's constraints had assumed a 50% duty (flags 51 ns to
+60 ns after its edge); they now take 31 ns to 90 ns, and the setup slack at
+slow falls from 38.42 ns to 8.42 ns (flow bench). benches/decision.sp keeps
+the high time as a parameter with a 50% default, and the own rows
+decision_shortest_high and decision_shortest_low run it at 20 ns and 70 ns.
+
 8. Supply rejection at slow
 ===========================
 
@@ -1261,3 +1315,63 @@ and 61 went from 1.69 mV and 1.19 mV to 0.10 mV and -0.10 mV, and the six
 samples at 0.70 mV to 0.30 mV or less. On seed 2 at slow the worst shift went
 from 0.94 mV to 0.10 mV (OV) and the trip error moved by 0.03 points at most.
 It is kept. No third attempt was needed.
+
+8.3 Two hundred samples at slow
+-------------------------------
+
+``make mismatch-200 MISMATCH_CORNER=slow`` ran the trip bench on 200 samples
+of the default draw at slow (ss, 1.62 V, -40 C, passives high) in copies of
+the tree, with the comparator extracted and the other blocks as schematics.
+A sample's draw depends on every instance before it in the netlist, so the
+hysteresis netlist gives each sample number other mismatch than commit
+9ce1215 did, and the runs compare as populations. The run on the hysteresis
+netlist with the three-cycle search was stopped after 90 samples to free
+the machine for the run after the fix. The table gives the supply shift at
+the rail (worst edge position and direction of each sample) and the trip
+error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - commit 9ce1215, three cycles
+     - hysteresis, three cycles (90 samples)
+     - {AFTER_HEAD}
+   * - OV shift, mean
+     - +0.242 mV
+     - +0.383 mV
+     - {OV_MEAN}
+   * - OV shift, sigma
+     - 0.234 mV
+     - 0.232 mV
+     - {OV_SIGMA}
+   * - OV shift, worst
+     - +1.688 mV (sample 28)
+     - +1.062 mV
+     - {OV_WORST}
+   * - OV samples above 0.7 mV, above 1 mV
+     - 2, 2
+     - 6, 2
+     - {OV_OVER}
+   * - UV shift, mean and sigma
+     - -0.057 mV, 0.152 mV
+     - -0.092 mV, 0.118 mV
+     - {UV_MS}
+   * - UV shift, worst
+     - -0.500 mV
+     - -0.300 mV
+     - {UV_WORST}
+   * - UV trip error, mean -/+ 3 sigma
+     - -1.49% .. +1.53%
+     - -1.46% .. +1.64%
+     - {UV_ERR}
+   * - OV trip error, mean -/+ 3 sigma
+     - -1.50% .. +1.39%
+     - -1.38% .. +1.50%
+     - {OV_ERR}
+   * - CPU a sample
+     - 66.6 s
+     - 101 s
+     - {CPU}
+
+{AFTER_TEXT}

@@ -545,8 +545,9 @@ their findings are listed with the run that will cover them.
      - high
      - The selects stay on the trip nodes until the channel's filter leaves
        reset.
-     - own row: power-up and enable with hyst = 1, latch states forced.
-     - not built yet.
+     - own row powerup_hysteresis: power-up with hyst = 1, rail at 1.045 V
+       and 0.955 V, both latch states forced; enable is not built yet.
+     - {{Q2_STATUS}}
    * - Q3
      - Switches open for half the cycle lengthen the tap lag, so deassert
        reaches 6.3 T.
@@ -569,8 +570,10 @@ their findings are listed with the run that will cover them.
      - medium
      - The select loads during the reset after each decision in both the
        sampled and the fallback network.
-     - hysteresis width row on the netlist as built.
-     - not built yet; sampling holds, so no fallback was needed.
+     - hysteresis width rows on the netlist as built.
+     - sampling holds, so no fallback was needed. The select loads while the
+       sampling switch is open, through a select pair ahead of it (section
+       10, H1): {{Q5_STATUS}}
 
 7. Findings of the sampled-input work
 =====================================

@@ -85,8 +85,8 @@ The deglitch filter is rtl/deglitch.sv.
 | hyst | in | static mode pin at vdd levels; 1 turns on hysteresis, 0 gives the specified monitor |
 | rst_n | in | the filter's reset, active low; while low the comparators sample the trip nodes |
 | clk_in | in | 10 MHz sample clock, 0 V to vdd |
-| above_uv | out | 1 while the rail is above the UV trip point |
-| above_ov | out | 1 while the rail is above the OV trip point |
+| above_uv | out | 1 while the rail is above the UV trip point; with hyst = 1, once cleared it sets again only above the UV return threshold |
+| above_ov | out | 1 while the rail is above the OV trip point; with hyst = 1, once set it clears again only below the OV return threshold |
 | clk_logic | out | filter clock, rises at the falling edge of clk_in |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | pgood (filter) | out | asserted after 8 in-window samples, deasserted after 4 out-of-window samples, 0 in reset |
@@ -214,20 +214,21 @@ outside CI and are recorded in doc/:
 | `make flow` | the deglitch filter through the stock OpenROAD flow, timed at slow and fast |
 | `make plots` | the datasheet's curves from the last `signoff run` in build/signoff (doc/plots.py), and the layout picture |
 | `make crossings` | decision, taps, kick, current and window at the four crossings of the ranges (doc/crossings.rst) |
-| `make mismatch-200` | the trip bench on 200 mismatch samples at fast (MISMATCH_CORNER=tt or slow for another corner), about 4 CPU hours (doc/design_review.rst) |
+| `make mismatch-200` | the trip bench on 200 mismatch samples at fast (MISMATCH_CORNER=tt or slow for another corner), about 6 CPU hours (doc/design_review.rst, design notes 8.3) |
 | `make -j3 edge-sweep` | the supply-edge positions of the trip search (trip/edge_positions.toml) |
 
 ## 6 Files
 
 | Path | Content |
 |---|---|
-| analog/ | leaf blocks, one subcircuit a file, and monitor.spice, which joins them; divider.py types out divider.spice and hold_network.spice (replica ladder, sampling switches, hold capacitors) |
+| analog/ | leaf blocks, one subcircuit a file, and monitor.spice, which joins them; divider.py types out divider.spice and hold_network.spice (replica ladder and the four comparator inputs); sampler.spice is one comparator input (select pair, sampling switch, hold capacitor) and select.spice the hysteresis select beside each latch |
 | layout/ | the comparator's layout script and the script of its picture |
 | benches/ | ngspice decks: decision, taps, kick, current, window, ripple |
 | trip/ | trip-point search and supply-shift search (command bench `trip`) |
 | model/ | trip model, its block benches and noise estimates (command bench `model`) |
 | flow/ | the filter's OpenROAD flow script, its settings and SDC (command bench `flow`) |
 | latency/ | PGOOD latency after rail steps, five clock phases (command bench `step`) |
+| hysteresis/ | trip and return thresholds with hysteresis on (command bench `returns`) and power-up with the latches forced (command bench `powerup`) |
 | rtl/ | deglitch filter, its d_cosim wrapper and its cocotb bench |
 | signoff/ | both configurations, the locked limits and the list of open items |
 | crossings/ | configuration of the crossings, outside CI |
