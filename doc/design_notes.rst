@@ -1335,43 +1335,56 @@ error.
 
    * - Figure
      - commit 9ce1215, three cycles
-     - hysteresis, three cycles (90 samples)
-     - {AFTER_HEAD}
+     - hysteresis, three cycles (commit 6ff26ed, 90 samples)
+     - hysteresis, four cycles (commit f9fbdb6)
    * - OV shift, mean
      - +0.242 mV
      - +0.383 mV
-     - {OV_MEAN}
+     - -0.013 mV
    * - OV shift, sigma
      - 0.234 mV
      - 0.232 mV
-     - {OV_SIGMA}
+     - 0.123 mV
    * - OV shift, worst
      - +1.688 mV (sample 28)
      - +1.062 mV
-     - {OV_WORST}
+     - -0.300 mV
    * - OV samples above 0.7 mV, above 1 mV
      - 2, 2
      - 6, 2
-     - {OV_OVER}
+     - 0, 0
    * - UV shift, mean and sigma
      - -0.057 mV, 0.152 mV
      - -0.092 mV, 0.118 mV
-     - {UV_MS}
+     - -0.054 mV, 0.127 mV
    * - UV shift, worst
      - -0.500 mV
      - -0.300 mV
-     - {UV_WORST}
+     - -0.300 mV
    * - UV trip error, mean -/+ 3 sigma
      - -1.49% .. +1.53%
      - -1.46% .. +1.64%
-     - {UV_ERR}
+     - -1.50% .. +1.58%
    * - OV trip error, mean -/+ 3 sigma
      - -1.50% .. +1.39%
      - -1.38% .. +1.50%
-     - {OV_ERR}
+     - -1.44% .. +1.51%
    * - CPU a sample
      - 66.6 s
      - 101 s
-     - {CPU}
+     - 116 s
 
-{AFTER_TEXT}
+With the fourth decision read, no sample of the 200 shifts by more than
+0.30 mV, one step of the wave search, against 1.69 mV before, and the OV
+shift's mean falls from +0.24 mV to -0.01 mV. The 0.7 mV budget holds over
+the 200 samples at slow. On seed 2 (``signoff sim signoff/samara_watch.toml
+trip --corner CORNER --samples 20 --seed 2``, commit f9fbdb6) the worst shift
+is +0.15 mV (UV) and +0.10 mV (OV) at tt, -0.30 mV and -0.30 mV at slow, and
+-0.30 mV and +0.50 mV at fast. The trip error is unchanged within the
+scatter of a population: sigma 0.51% (UV) and 0.49% (OV) against 0.50% and
+0.48%. The hysteresis netlist with the three-cycle search raised the OV
+shift's mean to +0.38 mV. No run separated why; the nominal sample reads
++0.30 mV on both netlists, and with the start read out the rise no longer
+shows. Each sample costs 116 s of CPU against 67 s: 0.7 s for each
+of the 24 added transistors and a fourth decision in every step of the
+search.

@@ -723,7 +723,8 @@ fixes below landed with hysteresis on channel 1 (design notes 7 and 8).
        fourth decision (design notes 8.2).
      - ``make mismatch-200 MISMATCH_CORNER=slow``, before and after (section
        11); ``trip`` bench at every corner.
-     - {{R10_STATUS}}
+     - met: over 200 samples at slow no shift exceeds 0.30 mV (1.69 mV
+       before); seed 2 at most 0.50 mV (fast, OV).
    * - R11
      - The replica check was widened to 20 uV.
      - low
@@ -811,3 +812,40 @@ Building hysteresis on channel 1 turned up the cases below (design notes 7).
      - None needed: the copies are the same file, and ngspice keeps the first.
      - every bench's cells.spice.
      - noted.
+
+11. Mismatch over 200 samples at slow
+=====================================
+
+``make mismatch-200 MISMATCH_CORNER=slow`` ran the trip bench on 200
+samples at slow (ss, 1.62 V, -40 C, passives high), before the fix on commit
+9ce1215 and after it on commit f9fbdb6 (hysteresis netlist, fourth decision
+read), each in a copy of the tree with the comparator extracted and the
+other blocks as schematics. Design notes 8.3 gives the whole record,
+with a partial run of the hysteresis netlist before the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - after
+   * - OV supply shift, mean and sigma
+     - +0.242 mV, 0.234 mV
+     - -0.013 mV, 0.123 mV
+   * - OV supply shift, worst
+     - +1.688 mV
+     - -0.300 mV
+   * - samples above 0.7 mV (either side)
+     - 2
+     - 0
+   * - UV supply shift, worst
+     - -0.500 mV
+     - -0.300 mV
+   * - UV trip error, mean -/+ 3 sigma
+     - -1.49% .. +1.53%
+     - -1.50% .. +1.58%
+   * - OV trip error, mean -/+ 3 sigma
+     - -1.50% .. +1.39%
+     - -1.44% .. +1.51%
+
+The review's outside draw (1.94 mV) is not held here and was not rerun.

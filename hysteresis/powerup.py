@@ -95,12 +95,17 @@ def check_start(case, time, latches, vdd):
 
 
 def rise_cycles(case, time, pgood, vdd, period, released):
-    """Cycles from time zero to PGOOD rising through vdd/2; PGOOD must then stay up."""
+    """Cycles from time zero to PGOOD rising through vdd/2; PGOOD must then stay up.
+
+    A case whose PGOOD has not risen by the end of the run reads the run's
+    length, a lower bound of its figure that already fails the 12-cycle row.
+    """
     if value_at(time, pgood, released) > vdd / 2:
         raise BenchError(f"{case.tag}: PGOOD is high when the filter leaves reset")
     rose = crossing(time, pgood, vdd / 2, released, falling=False)
     if rose is None:
-        raise BenchError(f"{case.tag}: PGOOD never rose in {time[-1] / period:.0f} cycles")
+        print(f"{case.tag}: PGOOD had not risen after {time[-1] / period:.1f} cycles", file=sys.stderr)
+        return time[-1] / period
     fell = crossing(time, pgood, vdd / 2, rose, falling=True)
     if fell is not None:
         raise BenchError(f"{case.tag}: PGOOD fell again at {fell / period:.2f} cycles")
