@@ -261,7 +261,7 @@ clock edges in the first 20 cycles at each of them.
 Hysteresis on channel 1 added a select pair ahead of every sampling switch
 and a select gate beside each latch (design notes 7). The decision, taps,
 kick, current and window benches were run again at the four crossings on
-commit 6ff26ed with ``make crossings`` in a copy of the tree, extracted.
+commit f9fbdb6 with ``make crossings`` in a copy of the tree, extracted.
 With those corners named, the window walk ran with hyst = 1 as well, and the
 decision bench with clk_in high for 20 ns and for 70 ns. The first table
 gives the comparator and the input network.

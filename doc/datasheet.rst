@@ -79,8 +79,8 @@ it and its source:
 
 Unless named otherwise, the runs are ``signoff run
 signoff/samara_watch.toml`` and ``signoff run signoff/comparator.toml`` of
-CI on a clean clone of commit ce549ea, with 20 fixed-seed mismatch samples
-at each corner for the trip rows.
+CI on a clean clone of commit ddad146, with hyst = 0 and 20 fixed-seed
+mismatch samples at each corner for the trip rows.
 
 .. image:: comparator_layout.png
    :alt: comparator layout
@@ -145,14 +145,19 @@ mean and -/+ 3 sigma of the mismatch run with divider mismatch included
 ==========================  ===============  ===============  ===============  =======
 Figure                      tt               slow             fast             Limit
 ==========================  ===============  ===============  ===============  =======
-UV trip error               -1.47 .. +1.36%  -1.47 .. +1.45%  -1.61 .. +1.32%  2.5%
-OV trip error               -1.30 .. +1.36%  -1.25 .. +1.30%  -1.54 .. +1.58%  2.5%
+UV trip error               -1.50 .. +1.86%  -1.45 .. +1.84%  -1.73 .. +2.02%  2.5%
+OV trip error               -1.25 .. +1.67%  -1.22 .. +1.62%  -1.42 .. +1.94%  2.5%
 ==========================  ===============  ===============  ===============  =======
 
-``make mismatch-200`` ran the trip bench on 200 samples at fast (commit
-6ea70b6, extracted): UV -1.65 .. +1.66%, OV -1.71 .. +1.66%, with a sigma of
-0.55% and 0.56%. A second fixed draw of 20 samples a corner (``--seed 2``)
-stays within -1.77 .. +1.87%.
+The 20 samples that CI draws sit 0.15% to 0.26% high on average at every
+corner, which is their draw: over 200 samples at slow (``make mismatch-200
+MISMATCH_CORNER=slow``, commit f9fbdb6, extracted) the means are +0.04% and
++0.03% and the trip error spans -1.50 .. +1.58% (UV) and -1.44 .. +1.51% (OV),
+with sigmas of 0.51% and 0.49%. The UV figure at fast reaches the design's
+own budget of 2.0% on this draw (section 9). A second fixed draw of 20
+samples a corner (``--seed 2``, commit f9fbdb6) stays within -1.76 .. +1.81%.
+The 200-sample run at fast (UV -1.65 .. +1.66%, OV -1.71 .. +1.66%) was made
+on commit 6ea70b6, before hysteresis, and was not repeated.
 
 .. image:: trip_error.png
    :alt: trip error over corners and samples
@@ -167,15 +172,15 @@ Figure                          tt          slow        fast        Limit
 ==============================  ==========  ==========  ==========  ========
 tap ratio, UV                   0.631579    0.631579    0.631579
 tap ratio, OV                   0.571429    0.571429    0.571429
-comparator offset               0.068 mV    0.010 mV    0.205 mV
-kick term, UV                   -0.005 mV   +0.044 mV   -0.060 mV
-kick term, OV                   -0.058 mV   -0.139 mV   -0.108 mV
-UV trip, model                  0.95010 V   0.95009 V   0.95023 V
-OV trip, model                  1.05002 V   1.04978 V   1.05017 V
-UV trip, transistors            0.95010 V   0.95010 V   0.95010 V
-OV trip, transistors            1.04990 V   1.04971 V   1.05010 V
-UV trip, model minus trans.     +0.00 mV    -0.01 mV    +0.14 mV    2 mV
-OV trip, model minus trans.     +0.12 mV    +0.07 mV    +0.08 mV    2 mV
+comparator offset               0.068 mV    0.010 mV    0.147 mV
+kick term, UV                   -0.008 mV   +0.005 mV   -0.025 mV
+kick term, OV                   -0.061 mV   -0.002 mV   -0.079 mV
+UV trip, model                  0.95010 V   0.95003 V   0.95020 V
+OV trip, model                  1.05001 V   1.05002 V   1.05013 V
+UV trip, transistors            0.95010 V   0.95010 V   0.95029 V
+OV trip, transistors            1.05010 V   1.04990 V   1.05010 V
+UV trip, model minus trans.     -0.00 mV    -0.07 mV    -0.09 mV    2 mV
+OV trip, model minus trans.     -0.08 mV    +0.11 mV    +0.03 mV    2 mV
 ==============================  ==========  ==========  ==========  ========
 
 The transistor trip points come from the same bisection as the trip bench,
@@ -194,13 +199,15 @@ edge position and direction, largest over 20 samples).
 ====================  =========  =========  =========  ======
 Figure                tt         slow       fast       Limit
 ====================  =========  =========  =========  ======
-UV supply shift       0.15 mV    -0.30 mV   0.30 mV    5 mV
-OV supply shift       -0.10 mV   0.50 mV    0.30 mV    5 mV
+UV supply shift       0.15 mV    -0.30 mV   -0.30 mV   5 mV
+OV supply shift       -0.30 mV   -0.30 mV   0.50 mV    5 mV
 ====================  =========  =========  =========  ======
 
 The shift is read in steps of the search, 0.05 mV to 0.2 mV at the rail.
-Over 200 samples at fast no shift exceeds 0.50 mV, and on a second draw of
-20 samples a corner the worst is 0.94 mV (OV, slow, one sample). The
+Over 200 samples at slow (``make mismatch-200 MISMATCH_CORNER=slow``, commit
+f9fbdb6) no shift exceeds 0.30 mV, against 1.69 mV before the trip search
+read the fourth decision of each step (design notes 8). On a second draw of
+20 samples a corner (``--seed 2``) the worst is 0.50 mV (OV, fast). The
 model's supply term, the comparator alone under the same wave, is 0.015 mV
 to 0.017 mV at the rail at every corner (model bench).
 
@@ -224,7 +231,12 @@ input to settle to 10 uV at the rail (extracted, returns bench).
 ==========================  ==========  ==============  ==============  ==============  =========
 Threshold                   nominal     tt              slow            fast            Limit
 ==========================  ==========  ==============  ==============  ==============  =========
-{HYST_ROWS}
+UV trip, rail falling       0.95000 V   0.95008 V       0.95008 V       0.95023 V       2.5%
+UV return, rail rising      0.96145 V   0.96145 V       0.96145 V       0.96161 V       2.5%
+UV width                    11.446 mV   11.369 mV       11.369 mV       11.370 mV       10%
+OV trip, rail rising        1.05000 V   1.04992 V       1.05008 V       1.05008 V       2.5%
+OV return, rail falling     1.03636 V   1.03636 V       1.03636 V       1.03652 V       2.5%
+OV width                    13.636 mV   13.557 mV       13.716 mV       13.559 mV       10%
 ==========================  ==========  ==============  ==============  ==============  =========
 
 The width is read in steps of the search (0.2 mV at the rail, 1.4% of the
@@ -232,9 +244,10 @@ width). While rst_n is low both selects stay on the trip nodes, so the first
 decisions after power-up set every flag from the trip points, and a flag
 that starts wrong inside a hysteresis band is corrected. With the rail at
 1.045 V and at 0.955 V and every combination of latch states forced at time
-zero, PGOOD asserts {POWERUP} cycles after time zero at worst, against 12
+zero, PGOOD asserts 9.61 cycles after time zero at worst, against 12
 (extracted, powerup bench, rst_n low for two cycles). With hyst = 1 the
-latencies at slow are {HYST_LATENCY} (step bench), and the window walk
+latencies at slow are 5.31 and 9.44 cycles (UV deassert and
+reassert) and 5.36 and 9.49 cycles (OV), against 6 and 12 (step bench), and the window walk
 at tt gives no wrong PGOOD state (window bench).
 
 5. Timing
@@ -250,7 +263,7 @@ mode (extracted, decision bench).
 =================  =======  =======  =======  ==================
 Figure             tt       slow     fast     Limit
 =================  =======  =======  =======  ==================
-decision time      2.80 ns  7.27 ns  1.92 ns  10 ns (stretch 5)
+decision time      2.80 ns  7.28 ns  1.92 ns  10 ns (stretch 5)
 =================  =======  =======  =======  ==================
 
 .. image:: decision_time.png
@@ -266,10 +279,10 @@ the ramp, worst of five clock phases (extracted, step bench).
 =============  ============  ============  ============  ========
 Figure         tt            slow          fast          Limit
 =============  ============  ============  ============  ========
-UV deassert    5.25          5.30          5.21          6
-OV deassert    5.28          5.34          5.23          6
-UV reassert    9.25          9.30          9.21          12
-OV reassert    9.28          9.35          9.23          12
+UV deassert    5.26          5.31          5.21          6
+OV deassert    5.29          5.36          5.24          6
+UV reassert    9.26          9.31          9.21          12
+OV reassert    9.29          9.36          9.24          12
 =============  ============  ============  ============  ========
 
 .. image:: pgood_step.png
@@ -278,10 +291,10 @@ OV reassert    9.28          9.35          9.23          12
 A 30 mV peak-to-peak, 1 MHz ripple on a 1.00 V rail deasserts PGOOD no time
 over 100 ripple cycles at every corner (extracted, ripple bench). With the
 clock held low, so that the switches stay closed, the later held input
-reaches 63% of a rail step from 1.00 V to 1.05 V in 29.8 ns at tt, 38.1 ns at
-slow and 23.8 ns at fast, against 50 ns. With the clock running, the held
-input's error falls each cycle as a time constant of 28.0 ns, 38.0 ns and
-21.8 ns would give (clocked tap lag, taps bench, extracted).
+reaches 63% of a rail step from 1.00 V to 1.05 V in 30.9 ns at tt, 39.5 ns at
+slow and 24.8 ns at fast, against 50 ns. With the clock running, the held
+input's error falls each cycle as a time constant of 28.9 ns, 39.3 ns and
+22.6 ns would give (clocked tap lag, taps bench, extracted).
 
 5.3 Filter timing
 -----------------
@@ -323,8 +336,8 @@ rst_n after start   two rising     the first decision after power-up or a clock 
                     clk_in edges   comes out inverted at slow (design notes 7.3)
 ==================  =============  ========================================================
 
-With clk_in high for 20 ns the decision at 1 mV takes {HIGH20} at slow, and
-with it low for 30 ns {LOW30} (extracted, decision bench, own rows
+With clk_in high for 20 ns the decision at 1 mV takes 7.28 ns at slow, and
+with it low for 30 ns 7.24 ns (extracted, decision bench, own rows
 decision_shortest_high and decision_shortest_low at every corner). The
 filter's constraints take the flags 31 ns to 90 ns after its clock edge,
 which covers the duty range (section 5.3).
@@ -346,11 +359,11 @@ open. Both are estimates (model).
 =======================================  =========  =========  =========  ==============
 Figure                                   tt         slow       fast       Limit
 =======================================  =========  =========  =========  ==============
-comparator input-referred noise, rms     126 uV     89 uV      171 uV     300 uV stretch
-upper band edge 1/(2 T)                  209 MHz    72 MHz     329 MHz
-input network, each comparator, rms      228 uV     188 uV     275 uV
+comparator input-referred noise, rms     126 uV     91 uV      170 uV     300 uV stretch
+upper band edge 1/(2 T)                  209 MHz    76 MHz     328 MHz
+input network, each comparator, rms      227 uV     187 uV     273 uV
 UV trip spread at the rail, rms          0.41 mV    0.33 mV    0.51 mV
-OV trip spread at the rail, rms          0.46 mV    0.36 mV    0.57 mV
+OV trip spread at the rail, rms          0.45 mV    0.36 mV    0.56 mV
 =======================================  =========  =========  =========  ==============
 
 A 3 sigma noise spread of 1.7 mV at the rail (OV, fast) is 0.16% of the
@@ -372,10 +385,10 @@ shared with the buck's control loop sees this swing.
 ===============================  =======  =======  =======
 Figure                           tt       slow     fast
 ===============================  =======  =======  =======
-vref pin, peak to peak           0.33 mV  0.06 mV  0.81 mV
-uv_tap, peak to peak             34 mV    10 mV    75 mV
-held input after reset           +32 mV   +0.8 mV  +93 mV
-held difference after reset      -0.7 uV  -0.2 uV  -3.8 uV
+vref pin, peak to peak           0.31 mV  0.05 mV  0.77 mV
+uv_tap, peak to peak             31 mV    8 mV     69 mV
+held input after reset           +32 mV   +0.8 mV  +92 mV
+held difference after reset      -0.7 uV  -0.2 uV  -3.9 uV
 rail source, peak current        3.6 uA   3.2 uA   3.9 uA
 ===============================  =======  =======  =======
 
@@ -409,14 +422,17 @@ their area off the total.
 9. Open rows
 ============
 
-Every limit of the specification is met at every corner. The one open item,
-listed in signoff/pending, is a stretch row.
+Every limit of the specification is met at every corner. Two items stand
+in signoff/pending with the second rail, which is not built yet: a stretch
+row and one of the design's own budgets.
 
 ===========================================  ====================  ========================================
 Row                                          Result                Reason
 ===========================================  ====================  ========================================
-decision time, stretch                       7.27 ns at slow       the comparator is centred on supply
+decision time, stretch                       7.28 ns at slow       the comparator is centred on supply
                                                                    rejection, which ranks above it
+trip error budget, 2.0% on the CI seed       +2.02% (UV, fast)     the CI draw's 20 samples sit 0.15% high
+                                                                   on average; the 2.5% limit holds
 ===========================================  ====================  ========================================
 
 The stretch decision time was met at slow (4.68 ns) by the comparator

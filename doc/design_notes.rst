@@ -1085,7 +1085,15 @@ steps. With a 1 ns ceiling the run at tt took 7.5 minutes against 21 minutes
 of wall time side by side, with no deassert in either and the closest
 approaches 21.84 mV and 19.60 mV against 21.76 mV and 19.36 mV (UV and OV,
 the coarser steps miss the extreme of the ripple by up to 0.24 mV). The
-window and step benches keep the 0.1 ns ceiling.
+window walk at slow took 2.4 minutes against 6.7 minutes with 0 errors in
+both, and the step bench at slow 6.6 minutes against about 12 minutes with
+every latency equal to 0.001 cycle (the OV reassert of the fifth phase
+9.351 against 9.350 cycles), hyst = 1 included, so the window and step
+benches and the power-up bench take the 1 ns ceiling too. The threshold
+searches keep 0.1 ns: with a 1 ns ceiling the nominal trip at slow moved
+from 0.950098 V to 0.951660 V (UV) and the OV supply shift from 0.30 mV to
+2.94 mV (``signoff sim signoff/samara_watch.toml trip --corner slow
+--samples 0`` on a copy of the tree, not kept).
 
 7.3 The first decision after the operating point is inverted at slow
 --------------------------------------------------------------------
@@ -1194,6 +1202,20 @@ datasheet therefore states 20 ns high, 30 ns low and a duty of 20% to 70% at
 slow falls from 38.42 ns to 8.42 ns (flow bench). benches/decision.sp keeps
 the high time as a parameter with a 50% default, and the own rows
 decision_shortest_high and decision_shortest_low run it at 20 ns and 70 ns.
+
+7.7 A fault that breaks its bench is not caught
+-----------------------------------------------
+
+The OV select fault (tests/faults/ov_select_from_wrong_output.patch) was
+first aimed at the power-up row, whose bench stopped with an error when a
+case's PGOOD never rose. signoff's fault check wants a row that passes
+without the fault to fail with it by value, so CI on a clean clone of commit
+e1cd54b reported the fault as not caught (faults 4 of 5). A case whose PGOOD
+has not risen by the end of its 14-cycle run now reads the run's length, a
+lower bound of its figure, which fails the 12-cycle row: under the fault the
+four cases at 1.045 V read 14 cycles and those at 0.955 V 9.61 cycles
+(``signoff sim signoff/samara_watch.toml powerup --corner tt`` on a patched
+copy).
 
 8. Supply rejection at slow
 ===========================

@@ -547,7 +547,8 @@ their findings are listed with the run that will cover them.
        reset.
      - own row powerup_hysteresis: power-up with hyst = 1, rail at 1.045 V
        and 0.955 V, both latch states forced; enable is not built yet.
-     - {{Q2_STATUS}}
+     - met: PGOOD at 9.61 cycles at tt, slow and fast in all eight cases,
+       against 12; the fault ov_select_from_wrong_output reads 14 cycles.
    * - Q3
      - Switches open for half the cycle lengthen the tap lag, so deassert
        reaches 6.3 T.
@@ -573,7 +574,8 @@ their findings are listed with the run that will cover them.
      - hysteresis width rows on the netlist as built.
      - sampling holds, so no fallback was needed. The select loads while the
        sampling switch is open, through a select pair ahead of it (section
-       10, H1): {{Q5_STATUS}}
+       10, H1): met, widths within 0.67% of nominal at every
+       corner (returns bench).
 
 7. Findings of the sampled-input work
 =====================================
@@ -612,7 +614,8 @@ Building the sampled inputs turned up the cases below (design notes 6).
      - medium
      - Minimum nfet_01v8_lvt switches.
      - ``taps`` bench at every corner.
-     - met: 38.1 ns at slow.
+     - met: 38.1 ns at slow; 39.5 ns with the select pair ahead of each
+       switch (CI of commit ddad146).
    * - S4
      - The kick residue, read between decisions, no longer sees a missing
        reference hold capacitor (-0.66 mV under the fault).
@@ -732,7 +735,8 @@ fixes below landed with hysteresis on channel 1 (design notes 7 and 8).
        leakage the deck measures can drop there (design notes 7.4).
      - model block tests (a 100 pA leak passes, unbalanced leaks and a
        miswired replica fail); ``model`` bench at every corner.
-     - met: uv_ref 6.1 uV below vref at fast within a bound of {{R11_BOUND}}.
+     - met: uv_ref 6.1 uV below vref at fast within a bound of 7.9 uV
+       (99.6 pA measured); 0.49 uV within 1.55 uV at tt..
    * - R12
      - The decision bench typed its own switches and capacitors.
      - low
@@ -753,7 +757,7 @@ fixes below landed with hysteresis on channel 1 (design notes 7 and 8).
      - own rows decision_shortest_high and decision_shortest_low
        (``decision`` bench with clk_in high for 20 ns and for 70 ns) at every
        corner; ``flow`` bench.
-     - {{R13_STATUS}}
+     - met: 7.28 ns and 7.24 ns at slow; setup slack 8.42 ns at slow.
 
 10. Findings of the hysteresis work
 ===================================
@@ -778,7 +782,9 @@ Building hysteresis on channel 1 turned up the cases below (design notes 7).
        changes only while that switch is open: 24 transistors. Twice-minimum
        select switches keep the tap time constant at 39.5 ns at slow.
      - ``taps`` bench at every corner; one trip sample timed; CI CPU.
-     - {{H1_STATUS}}
+     - met: tap time constant 39.5 ns at slow (41.4 ns at the worst
+       crossing), trip sample 82.3 s against 65.8 s at tt side by side, CI
+       171 CPU minutes on a clean clone of commit ddad146.
    * - H2
      - The first decision after the operating point is inverted at slow,
        and its kick leaves up to 6 mV across tap and replica.
@@ -788,7 +794,7 @@ Building hysteresis on channel 1 turned up the cases below (design notes 7).
        selects already ignore; the trip search reads the fourth decision.
      - own row powerup_hysteresis (reset two cycles, both latch states
        forced); ``trip`` bench.
-     - {{H2_STATUS}}
+     - met: power-up 9.61 cycles; 200 samples at slow within 0.30 mV.
    * - H3
      - The filter's constraints assumed a 50% clk_in duty.
      - medium

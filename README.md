@@ -95,49 +95,59 @@ The deglitch filter is rtl/deglitch.sv.
 
 The comparator is drawn (layout/comparator.py) and every bench of the
 whole monitor simulates its extracted netlist (capacitance only). The other
-blocks, the hold network with its switches among them, are simulated from
-their schematics with estimated wire loads, as signoff's notes of the run
-say. Figures marked extracted below come from that mix. Unless named
-otherwise, the figures are from `signoff run signoff/samara_watch.toml` in
-CI on a clean clone of commit ce549ea, with 20 mismatch samples at each
-corner for the trip rows. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, passives high), fast (ff, 1.98 V, 125 C, passives low). The run
-ended SIGNOFF PASS. The stretch decision time, which gates nothing, is
-missed at slow and stays listed in signoff/pending.
+blocks, the input network with its select and sampling switches among them,
+are simulated from their schematics with estimated wire loads, as signoff's
+notes of the run say. Figures marked extracted below come from that mix.
+Unless named otherwise, the figures are from `signoff run
+signoff/samara_watch.toml` in CI on a clean clone of commit ddad146, with
+hyst = 0 for every locked row and 20 mismatch samples at each corner for the
+trip rows. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives
+high), fast (ff, 1.98 V, 125 C, passives low). The run ended SIGNOFF PASS.
+The stretch decision time, which gates nothing, is missed at slow, and the
+design's own 2.0% trip-error budget is reached on the CI seed at fast; both
+stay listed in signoff/pending.
 
 | Figure | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.47% to +1.36% at tt, -1.47% to +1.45% at slow, -1.61% to +1.32% at fast | fast | extracted | met |
-| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.30% to +1.36% at tt, -1.25% to +1.30% at slow, -1.54% to +1.58% at fast | fast | extracted | met |
-| UV / OV trip error, mean -/+ 3 sigma, 200 samples at fast (`make mismatch-200`, commit 6ea70b6) | -/+2.5% | UV -1.65% to +1.66%, OV -1.71% to +1.66% | fast | extracted | met |
-| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, -0.30 mV at slow, 0.30 mV at fast | slow, fast | extracted | met |
-| OV supply shift, worst edge position | -/+5 mV | -0.10 mV at tt, 0.50 mV at slow, 0.30 mV at fast | slow | extracted | met |
-| decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.27 ns at slow, 1.92 ns at fast | slow | extracted | met |
-| decision time, stretch | 5 ns | 7.27 ns at slow | slow | extracted | missed (stretch), pending |
+| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.50% to +1.86% at tt, -1.45% to +1.84% at slow, -1.73% to +2.02% at fast | fast | extracted | met |
+| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.25% to +1.67% at tt, -1.22% to +1.62% at slow, -1.42% to +1.94% at fast | fast | extracted | met |
+| UV / OV trip error, mean -/+ 3 sigma, 200 samples at slow (`make mismatch-200 MISMATCH_CORNER=slow`, commit f9fbdb6) | -/+2.5% | UV -1.50% to +1.58%, OV -1.44% to +1.51% | slow | extracted | met |
+| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, -0.30 mV at slow, -0.30 mV at fast | slow, fast | extracted | met |
+| OV supply shift, worst edge position | -/+5 mV | -0.30 mV at tt, -0.30 mV at slow, 0.50 mV at fast | fast | extracted | met |
+| UV / OV supply shift, 200 samples at slow (same run) | -/+5 mV | worst -0.30 mV on both sides, none above 0.7 mV (1.69 mV before, commit 9ce1215) | slow | extracted | met |
+| decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.28 ns at slow, 1.92 ns at fast | slow | extracted | met |
+| decision time, stretch | 5 ns | 7.28 ns at slow | slow | extracted | missed (stretch), pending |
+| decision time with clk_in high 20 ns / low 30 ns (own rows) | 10 ns | 7.28 / 7.24 ns at slow | slow | extracted | met |
 | lowest level of outp, outn and tail over a cycle (own row) | -0.2 V | -0.045 V at tt, -0.048 V at slow, -0.033 V at fast | slow | extracted | met |
 | highest level above vdd, same nodes (own row) | 0.2 V | 0.072 V at tt, 0.056 V at slow, 0.078 V at fast | fast | extracted | met |
-| tap time constant, clock held low (later held input) | 50 ns | 29.8 ns at tt, 38.1 ns at slow, 23.8 ns at fast | slow | extracted | met |
-| clocked tap lag (own row) | 50 ns | 28.0 ns at tt, 38.0 ns at slow, 21.8 ns at fast | slow | extracted | met |
+| tap time constant, clock held low (later held input) | 50 ns | 30.9 ns at tt, 39.5 ns at slow, 24.8 ns at fast | slow | extracted | met |
+| clocked tap lag (own row) | 50 ns | 28.9 ns at tt, 39.3 ns at slow, 22.6 ns at fast | slow | extracted | met |
 | window walk errors | 0 | 0 at tt, slow and fast | | extracted | met |
-| UV / OV deassert latency | 6 cycles | 5.25 / 5.28 at tt; worst 5.34 (OV, slow) | slow | extracted | met |
-| UV / OV reassert latency | 12 cycles | 9.25 / 9.28 at tt; worst 9.35 (OV, slow) | slow | extracted | met |
+| UV / OV deassert latency | 6 cycles | 5.26 / 5.29 at tt; worst 5.36 (OV, slow) | slow | extracted | met |
+| UV / OV reassert latency | 12 cycles | 9.26 / 9.29 at tt; worst 9.36 (OV, slow) | slow | extracted | met |
 | ripple deasserts, 30 mV at 1 MHz | 0 | 0 at tt, slow and fast | | extracted | met |
 | analog current | 12 uA | 10.99 uA | tt | extracted | met |
 | deglitch bench failures, reset unknowns | 0 | 0, 0 | Icarus | RTL | met |
-| kick residue, UV / OV, 1 ns before the tenth decision (own rows) | -/+2 mV | 0.005 / 0.063 mV at tt; worst 0.041 / 0.101 mV | fast | extracted | met |
-| decision gap, UV / OV, first 2 ns of the tenth decision (own rows) | -/+2 mV | 0.006 / 0.059 mV at tt; worst 0.042 / 0.091 mV | fast | extracted | met |
-| UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | +0.00 mV at tt, -0.01 mV at slow, +0.14 mV at fast | fast | model against extracted | met |
-| OV model minus transistor trip point, nominal | -/+2 mV | +0.12 mV at tt, +0.07 mV at slow, +0.08 mV at fast | tt | model against extracted | met |
-| comparator input-referred noise, estimate from .noise | 300 uV (stretch) | 126 uV at tt, 89 uV at slow, 171 uV at fast | fast | model | met (stretch) |
-| input-network noise at each comparator (kT/C of both held inputs) | | 228 uV at tt, 188 uV at slow, 275 uV at fast | fast | model | reported |
-| vref-pin disturbance, peak to peak (`kick` bench) | | 0.33 mV at tt, 0.06 mV at slow, 0.81 mV at fast | fast | extracted | reported |
-| ladder tap swing, peak to peak (`kick` bench) | | 34 mV at tt, 10 mV at slow, 75 mV at fast | fast | extracted | reported |
+| kick residue, UV / OV, 1 ns before the tenth decision (own rows) | -/+2 mV | 0.003 / 0.062 mV at tt; worst 0.039 / 0.100 mV | fast | extracted | met |
+| decision gap, UV / OV, first 2 ns of the tenth decision (own rows) | -/+2 mV | 0.003 / 0.058 mV at tt; worst 0.038 / 0.092 mV | fast | extracted | met |
+| UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | -0.00 mV at tt, -0.07 mV at slow, -0.09 mV at fast | fast | model against extracted | met |
+| OV model minus transistor trip point, nominal | -/+2 mV | -0.08 mV at tt, +0.11 mV at slow, +0.03 mV at fast | slow | model against extracted | met |
+| comparator input-referred noise, estimate from .noise | 300 uV (stretch) | 126 uV at tt, 91 uV at slow, 170 uV at fast | fast | model | met (stretch) |
+| input-network noise at each comparator (kT/C of both held inputs) | | 227 uV at tt, 187 uV at slow, 273 uV at fast | fast | model | reported |
+| vref-pin disturbance, peak to peak (`kick` bench) | | 0.31 mV at tt, 0.05 mV at slow, 0.77 mV at fast | fast | extracted | reported |
+| ladder tap swing, peak to peak (`kick` bench) | | 31 mV at tt, 8 mV at slow, 69 mV at fast | fast | extracted | reported |
 | rail source peak current | | 3.6 uA at tt, 3.2 uA at slow, 3.9 uA at fast | fast | extracted | reported |
+| hyst = 1: UV return threshold against 0.96145 V (own row, nominal sample, `returns` bench) | -/+2.5% | +0.000% at tt, +0.000% at slow, +0.017% at fast | fast | extracted | met |
+| hyst = 1: OV return threshold against 1.03636 V (own row) | -/+2.5% | +0.000% at tt, -0.000% at slow, +0.015% at fast | fast | extracted | met |
+| hyst = 1: UV / OV hysteresis width against 11.446 / 13.636 mV (own rows) | -/+10% | UV -0.67% at every corner; OV -0.58% at tt, +0.58% at slow, -0.57% at fast | | extracted | met |
+| hyst = 1: PGOOD after power-up, rail at 1.045 V and 0.955 V, latch states forced (own row, `powerup` bench) | 12 cycles | 9.61 at tt, slow and fast | | extracted | met |
+| hyst = 1: UV / OV deassert and reassert latency at slow (own rows) | 6 / 12 cycles | UV 5.31 / 9.44, OV 5.36 / 9.49 | slow | extracted | met |
+| hyst = 1: window walk errors at tt (own row) | 0 | 0 | | extracted | met |
 | filter flow: violations (`flow` bench, sky130hd) | 0 | 0 | | flow | met |
-| filter setup / hold slack, slow and fast Liberty, 5% derate | >= 0 | setup 38.42 ns (slow), hold 0.22 ns (fast) | fast | flow | met |
+| filter setup / hold slack, slow and fast Liberty, 5% derate, clk_in duty 20% to 70% | >= 0 | setup 8.42 ns (slow), hold 0.22 ns (fast) | | flow | met |
 | comparator area (comparator.area_um2) | | 606 um2 | | layout | |
-| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | DRC clean, LVS match, 7.27 ns at slow | slow | extracted | SIGNOFF PASS |
-| CPU time of one trip sample, of the model bench | | trip 62.9 s mean at tt, 65.6 s at slow, 61.6 s at fast; model 112 s at tt, 127 s at slow, 131 s at fast | | extracted | |
+| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | DRC clean, LVS match, 7.28 ns at slow | slow | extracted | SIGNOFF PASS |
+| CPU time of one trip sample, of the model bench | | trip 117.0 s mean at tt, 112.0 s at slow, 100.3 s at fast; model 236 s at tt, 170 s at slow, 181 s at fast | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
@@ -146,25 +156,28 @@ estimates and the area.
 The sampled inputs keep the input pairs' kick off the ladder while the
 comparators decide. What reaches the ladder, the vref pin and the rail
 source is the common-mode charge that the held inputs keep after each
-reset (0.8 mV at slow to 93 mV at fast on each held input), handed to the
+reset (0.8 mV at slow to 92 mV at fast on each held input), handed to the
 ladder and the replica alike when the switches close. A buck reference
 shared with the monitor sees the vref swing given above (`kick` bench, last
 five of ten cycles at either rail level), against 12.7 mV at fast before
 the inputs were sampled.
 
-Supply rejection was checked beyond the CI seed as well. On a second fixed
-draw (`--seed 2`, 20 samples a corner, commit 6ea70b6) the worst supply
-shift is 0.30 mV at tt, 0.94 mV at slow (one OV sample, rising edge, past
-the design's 0.7 mV budget) and 0.50 mV at fast, and the trip error stays
-within -1.77% to +1.87%; over 200 samples at fast no shift exceeds 0.50 mV
-(doc/design_review.rst section 8).
+Supply rejection was checked beyond the CI seed as well. The search reads
+the fourth decision of each step, because the first decision after the
+operating point kicks the ladders far harder than the later ones and a third
+decision still read it at slow (design notes 8). On a second fixed draw
+(`--seed 2`, 20 samples a corner, commit f9fbdb6) the worst supply shift is
+0.15 mV at tt, 0.30 mV at slow and 0.50 mV at fast, and the trip error stays
+within -1.76% to +1.81%. Over 200 samples at slow no shift exceeds 0.30 mV,
+against 1.69 mV on commit 9ce1215 with the third decision read
+(doc/design_review.rst section 11).
 
 The corners were also crossed outside CI (fast and hot at low supply, slow
 and hot at high supply, and the passives against the transistors, `make
-crossings`). doc/crossings.rst records every figure. On the present design
-the decision, taps, kick, current and window benches meet every row there
-except the stretch decision time (7.17 ns at ss, 1.62 V, -40 C with passives
-low).
+crossings`, commit f9fbdb6). doc/crossings.rst records every figure. The
+decision, taps, kick, current and window benches meet every row there,
+hyst = 1 included, except the stretch decision time (7.17 ns at ss, 1.62 V,
+-40 C with passives low).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -183,9 +196,9 @@ row of the specification, and signoff/comparator.toml holds the drawn
 comparator alone with its DRC, LVS and decision-time row. Both end
 SIGNOFF PASS today. Whatever is not met yet, rows and parts not built
 included, is listed with its reason in signoff/pending, and CI prints that
-list. Today it holds the missed stretch decision time and the design's own
-0.7 mV budget for the supply shift, missed on one sample of a second
-mismatch draw (design notes 6.11).
+list. Today it holds the missed stretch decision time, the design's own
+2.0% trip-error budget reached on the CI seed at fast, and the second rail,
+which is not built yet.
 
 ## 5 Use
 
@@ -200,10 +213,11 @@ the SKY130 PDK under $PDK_ROOT):
 | `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run` on both configurations, and prints signoff/pending |
 
 `.ci/run` installs what CI needs and calls `make test`. On a clean clone of
-commit ce549ea, with an empty HOME and ../shared beside it, it took 24 min
-58 s on 8 cores and 134 CPU minutes (7925 s user and 119 s system), most of
-them in the 60 trip samples and the three ripple runs; the model bench took
-6.1 CPU minutes over its three corners. While designing, one bench is run at one corner with
+commit ddad146, with an empty HOME and ../shared beside it, it took 26 min
+58 s on 8 cores and 171 CPU minutes (10177 s user and 86 s system), against
+a budget of 180. Most of it goes to the 60 trip samples (110 s each), the
+model bench (9.8 CPU minutes over its three corners) and the step, window and
+ripple runs. While designing, one bench is run at one corner with
 `signoff sim signoff/samara_watch.toml BENCH --corner tt`. Longer runs stay
 outside CI and are recorded in doc/:
 
