@@ -1410,3 +1410,23 @@ shift's mean to +0.38 mV. No run separated why; the nominal sample reads
 shows. Each sample costs 116 s of CPU against 67 s: 0.7 s for each
 of the 24 added transistors and a fourth decision in every step of the
 search.
+
+8.4 Whole-cycle levels of the new nodes and small bench slips
+-------------------------------------------------------------
+
+A scratch deck of the monitor with hyst = 1 and rst_n released at 200 ns,
+the rail stepped from 0.95 V to 0.93 V so that the UV select switches, saved
+the sampler's inner nodes, both selects, the NAND3 stack and the held inputs
+from 100 ns to 800 ns (nominal sample, extracted comparator, not kept). At
+fast the sampler nodes stay within 0.52 V to 0.66 V, the selects within
+-0.8 mV and vdd + 5 mV, and the held inputs within 0.57 V to 1.11 V; at slow
+within 0.52 V to 0.62 V, -14 mV to vdd + 13 mV, and 0.58 V to 0.75 V. No node
+floats: the sampler node is always on a ladder node through one select switch.
+
+Two slips of the step bench's hysteresis option were caught by its first
+runs: the hyst level was put in the dictionary of files that are checked to
+exist, and signoff passes a row's parameter as 1.0, which a check for "1"
+refused. The level is now added after the file check and read as a number
+that must be 0 or 1. A call of the trip search's deck writer from the model
+kept an argument that the shared writer dropped, which the model tests
+caught before any run.
