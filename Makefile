@@ -5,7 +5,7 @@
 CONFIG  = signoff/samara_watch.toml
 PYTHON ?= python3
 
-.PHONY: all window deps netlists flow model plots test signoff edge-sweep mismatch-200 clean
+.PHONY: all window deps netlists flow model plots test signoff edge-sweep mismatch-200 channel2-record clean
 
 all: window
 
@@ -93,6 +93,23 @@ MISMATCH_CORNER ?= fast
 mismatch-200: rtl layout
 	signoff sim $(CONFIG) trip --corner $(MISMATCH_CORNER) --samples 200 -j $(JOBS) \
 	    --out build/mismatch-200-$(MISMATCH_CORNER)
+
+# ------------------------------------------------------------------------------
+# Channel 2 beyond CI: 20 samples at fast, the corners, latencies at slow
+# (background, about 2 CPU hours; writes doc/channel2_record.rst)
+# ------------------------------------------------------------------------------
+
+RECORD        = record/channel2.toml
+RECORD_FOLDER = build/channel2-record
+
+# A missed row ends signoff sim nonzero; the record is written either way and
+# fails only on a missing figure.
+channel2-record: rtl layout
+	rm -rf $(RECORD_FOLDER)
+	-signoff sim $(RECORD) trip2 --corner fast --samples 20 -j $(JOBS) --out $(RECORD_FOLDER)/samples
+	-signoff sim $(RECORD) trip2 returns2 --corner slow,fast -j $(JOBS) --out $(RECORD_FOLDER)/corners
+	-signoff sim $(RECORD) step2 --corner slow --out $(RECORD_FOLDER)/latency
+	$(PYTHON) doc/channel2_record.py $(RECORD_FOLDER) doc/channel2_record.rst
 
 clean:
 	rm -rf build

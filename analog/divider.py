@@ -1,27 +1,43 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# divider.py    types out the tap ladder and its replica
+# divider.py    types out both channels' ladders and replicas
 # ------------------------------------------------------------------------------
-"""Writes analog/divider.spice and analog/hold_network.spice.
+"""Writes divider.spice and hold_network.spice for channel 1, and
+divider2.spice and hold_network2.spice for channel 2.
 
 Every unit is its own res_high_po instance so that each draws its own
 mismatch. Run from the project root: python3 analog/divider.py
 """
 
+from collections import namedtuple
 from pathlib import Path
 
 # ------------------------------------------------------------------------------
-# Ladder
+# Channels
 # ------------------------------------------------------------------------------
 
-# Spans from the top of the ladder, each ending on the named node: the trip
-# taps sit at units 84 and 76 from the bottom, and each return node one unit
-# inward of its tap (units 83 and 77).
-SPANS = (49, 1, 6, 1, 76)
+# Spans run from the top of the ladder, each ending on the next node of
+# DIVIDER_NODES, so every return node lies one unit inward of its trip tap.
+# Both channels share the node names; the trips are rail levels at which a
+# tap equals VREF.
+Channel = namedtuple("Channel", "divider hold rail spans trips unit_l foot")
+
+CHANNELS = (
+    #        divider     hold             rail     spans                  trips         unit_l  foot
+    Channel("divider",  "hold_network",  "rail",  (49, 1, 6, 1, 76),     (0.95, 1.05), 8.62,   False),
+    Channel("divider2", "hold_network2", "rail2", (28, 1, 8, 1, 95),     (0.76, 0.84), 10.5,   True),
+)
+
 DIVIDER_NODES = ("uv_tap", "uv_return", "ov_return", "ov_tap")
 REPLICA_NODES = ("uv_ref", "uv_ref_return", "ov_ref_return", "ov_ref")
+VREF = 0.6
 UNIT_W = 1.41           # um, a characterised width, 0.74% sigma a unit
-UNIT_L = 8.62           # um, 2.26 kohm a unit at tt
+
+# Channel 1's unit is 2.26 kohm at tt. Channel 2's taps settle with a slow mode
+# of 44.8 units against 59.8, so its unit is longer: at 10.5 um (2.70 kohm) its
+# later tap settles in 37.6 ns at slow against channel 1's 39.5 ns, and rail2
+# gives 2.23 uA instead of 2.66 uA. An 11 um unit would match channel 1 and
+# leave only 0.5 ns under the 40 ns budget.
 
 # comparator input: trip node, return node, select, held node
 SAMPLED = (("uv_tap", "uv_return", "uv", "uv_inp"), ("uv_ref", "uv_ref_return", "uv", "uv_inn"),
@@ -31,6 +47,16 @@ SAMPLED = (("uv_tap", "uv_return", "uv", "uv_inp"), ("uv_ref", "uv_ref_return", 
 # fixed-width subcircuit with l alone and netgen counts a w as a property error.
 UNIT_MODEL = "sky130_fd_pr__res_high_po_" + f"{UNIT_W:.2f}".replace(".", "p")
 
+# ------------------------------------------------------------------------------
+# Foot switch
+# ------------------------------------------------------------------------------
+
+# The replica's copy sits at vref with body effect and reads 420 ohm at slow,
+# a seventh of a unit at the far end of the 95-unit span.
+FOOT_W = 8.0            # um
+FOOT_L = 0.15           # um
+FOOT_MODEL = "sky130_fd_pr__nfet_01v8"
+
 FOLDER = Path(__file__).resolve().parent
 
 
@@ -39,36 +65,64 @@ def banner(name, description):
     return [rule, f"* {name:<20}{description}", rule]
 
 
-def ladder(prefix, top, nodes, bottom, body):
-    """Units in series from top to bottom, each span of SPANS ending on its node."""
+def ladder(channel, prefix, top, nodes, bottom, body):
+    """Units in series from top to bottom, each span ending on its node."""
     lines, node, count = [], top, 0
-    for end, span in zip((*nodes, bottom), SPANS):
+    for end, span in zip((*nodes, bottom), channel.spans):
         for step in range(span):
             count += 1
             following = end if step == span - 1 else f"{prefix}{count}"
-            lines.append(f"xr{prefix}{count:<4} {node:<13} {following:<13} {body} {UNIT_MODEL} l={UNIT_L}")
+            lines.append(f"xr{prefix}{count:<4} {node:<13} {following:<13} {body} {UNIT_MODEL} l={channel.unit_l}")
             node = following
     return lines
 
 
-def divider():
-    lines = banner("divider.spice", "rail divider, 133 res_high_po units")
+def foot(drain, gate, source, note):
+    return [f"xfoot  {drain:<9} {gate:<7} {source:<5} vss {FOOT_MODEL}",
+            f"+ l={FOOT_L} w={FOOT_W} as={FOOT_W * 0.29:.4g} ad={FOOT_W * 0.29:.4g} "
+            f"ps={2 * (FOOT_W + 0.29):.4g} pd={2 * (FOOT_W + 0.29):.4g}   $ {note}"]
+
+
+def ratios(channel):
+    total = sum(channel.spans)
+    uv = total - channel.spans[0]
+    ov = channel.spans[-1]
+    return (f"{' + '.join(map(str, channel.spans))} units: {uv}/{total} = {VREF}/{channel.trips[0]:g}, "
+            f"{ov}/{total} = {VREF}/{channel.trips[1]:g}, returns at {uv - 1} and {ov + 1}")
+
+
+def divider(channel):
+    total = sum(channel.spans)
+    if channel.foot:
+        ports, bottom = f"{channel.rail} {' '.join(DIVIDER_NODES)} enable vss", "foot"
+        description = f"{channel.rail} divider, {total} units and a foot switch"
+    else:
+        ports, bottom = f"{channel.rail} {' '.join(DIVIDER_NODES)} vss", "vss"
+        description = f"{channel.rail} divider, {total} res_high_po units"
+    lines = banner(f"{channel.divider}.spice", description)
     lines += ["* Generated by analog/divider.py; edit the script, not this file.", "",
-              f".subckt divider rail {' '.join(DIVIDER_NODES)} vss", "",
-              "* 49 + 1 + 6 + 1 + 76 units: 84/133 = 0.6/0.95, 76/133 = 0.6/1.05, returns at 83 and 77"]
-    lines += ladder("d", "rail", DIVIDER_NODES, "vss", "vss")
-    lines += ["", ".ends divider"]
+              f".subckt {channel.divider} {ports}", "",
+              f"* {ratios(channel)}"]
+    lines += ladder(channel, "d", channel.rail, DIVIDER_NODES, bottom, "vss")
+    if channel.foot:
+        lines += ["", "* foot switch, opens the ladder while the channel is off"]
+        lines += foot("foot", "enable", "vss", "93 ohm at slow, 0.024% of the ladder, 115 ohm at fast")
+    lines += ["", f".ends {channel.divider}"]
     return "\n".join(lines) + "\n"
 
 
-def hold_network():
+def hold_network(channel):
     held = " ".join(held for *_, held in SAMPLED)
-    lines = banner("hold_network.spice", "replica ladder and the four comparator inputs")
+    supplies, bottom = ("vdd vss", "ref_foot") if channel.foot else ("vss", "vref")
+    lines = banner(f"{channel.hold}.spice", "replica ladder and the four comparator inputs")
     lines += ["* Generated by analog/divider.py; edit the script, not this file.", "",
-              f".subckt hold_network {' '.join(DIVIDER_NODES)} vref uv_ref ov_ref sample",
-              f"+ uv_select uv_select_n ov_select ov_select_n {held} vss", "",
+              f".subckt {channel.hold} {' '.join(DIVIDER_NODES)} vref uv_ref ov_ref sample",
+              f"+ uv_select uv_select_n ov_select ov_select_n {held} {supplies}", "",
               "* replica ladder, both ends at vref so it carries no current"]
-    lines += ladder("p", "vref", REPLICA_NODES, "vref", "vss")
+    lines += ladder(channel, "p", "vref", REPLICA_NODES, bottom, "vss")
+    if channel.foot:
+        lines += ["", "* foot switch, always on, where the ladder has its own"]
+        lines += foot("ref_foot", "vdd", "vref", "matches the ladder's foot")
     lines += ["", "* comparator inputs, tap and reference alike"]
     for trip, back, side, node in SAMPLED:
         lines.append(f"xin_{node:<7} {trip:<13} {back:<13} {side}_select {side}_select_n "
@@ -76,10 +130,11 @@ def hold_network():
     lines += ["", "* wire loads of the replica's return nodes, matched to the ladder's in the monitor"]
     for node in REPLICA_NODES[1:3]:
         lines.append(f"cw_{node:<14} {node:<13} vss 2f")
-    lines += ["", ".ends hold_network"]
+    lines += ["", f".ends {channel.hold}"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    (FOLDER / "divider.spice").write_text(divider())
-    (FOLDER / "hold_network.spice").write_text(hold_network())
+    for channel in CHANNELS:
+        (FOLDER / f"{channel.divider}.spice").write_text(divider(channel))
+        (FOLDER / f"{channel.hold}.spice").write_text(hold_network(channel))

@@ -2,6 +2,14 @@
 * monitor.spice       window monitor, analog top level
 * ------------------------------------------------------------------------------
 
+* ------------------------------------------------------------------------------
+* Clock buffer of one channel: the front end and an ungated final stage
+* ------------------------------------------------------------------------------
+.subckt clock_buffer clk_in clk clk_n sample clk_logic vdd vss
+xfront     clk_in   pulse_n  sample   clk_logic  vdd  vss   clock_front
+xstage     pulse_n  clk      clk_n    vdd        vss        clock_stage
+.ends clock_buffer
+
 * above_uv is 1 while the rail is above the UV trip, above_ov while it is above
 * the OV trip. With hyst = 1 a flag that shows the rail outside the window
 * moves its comparator to the return node one unit inward. rst_n is the

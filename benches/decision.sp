@@ -11,7 +11,8 @@ decision: comparator decision time and polarity at 1 mV overdrive
 * The clock buffer, sampler and latch are included here because the
 * comparator is signed off alone as well; where they are cells, signoff drops
 * these copies.
-.include ../analog/clock_buffer.spice
+.include ../analog/clock_front.spice
+.include ../analog/clock_stage.spice
 .include ../analog/sampler.spice
 .include ../analog/sr_latch.spice
 
@@ -33,7 +34,8 @@ rclk      clk_src   clk_in    1k
 * Clock buffer, loaded as in the monitor
 * ------------------------------------------------------------------------------
 
-xclock    clk_in    clk       clk_n     sample     clk_logic  vdd  0   clock_buffer
+xfront    clk_in    pulse_n   sample    clk_logic  vdd  0   clock_front
+xstage    pulse_n   clk       clk_n     vdd  0     clock_stage
 cw_clk    clk       0         10f       $ buffer to both comparators, about 100 um
 cw_clk_n  clk_n     0         10f       $ buffer to both comparators, about 100 um
 cw_sample sample    0         10f       $ buffer to four switches, about 100 um

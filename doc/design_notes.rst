@@ -1430,3 +1430,44 @@ refused. The level is now added after the file check and read as a number
 that must be 0 or 1. A call of the trip search's deck writer from the model
 kept an argument that the shared writer dropped, which the model tests
 caught before any run.
+
+9. Second rail
+==============
+
+9.1 Trip search from the running state
+--------------------------------------
+
+Each step of the trip search started from the operating point and read the
+fourth decision (8.1), so a one-channel trip sample cost about 100 s of CPU,
+and a two-channel sample would have taken about twice that. The search now
+starts each run with both comparators' common sources at the level that
+they keep between decisions, and reads the second decision. The level is
+read once a side, 1 ns before the third clock edge of a run at the centre of
+the bracket, and set through the deck's .ic parameters with ``alterparam``
+and ``reset``, which keeps the sample's mismatch draw (a reloaded draw gave
+the same held input to 1e-16 V on two seeds, scratch script, not kept). On
+the nominal sample the levels read 0.835 V at tt, 1.005 V (UV) and 1.016 V
+(OV) at slow, and 0.46 V at fast, where the tail's leakage at 125 C pulls the
+common source down between decisions.
+
+The new search was compared with the fourth-decision search on the CI seed,
+20 samples at each corner, each in its own copy of the tree (commit 4018a5b
+against the same tree with the new search, ``signoff sim
+signoff/samara_watch.toml trip --corner C --samples 20``, comparator
+extracted). Every quiet trip point agrees within one step of the search
+(0.196 mV at most) and every single shift within 0.25 mV. The corner figures
+are:
+
+==========  ===================================  ===================================  ==========
+Corner      UV error, mean -/+ 3 sigma, old/new  OV error, mean -/+ 3 sigma, old/new  CPU a sample, old/new
+==========  ===================================  ===================================  ==========
+tt          -1.50..+1.86 / -1.50..+1.86 %        -1.25..+1.67 / -1.26..+1.68 %        96.8 / 46.2 s
+slow        -1.45..+1.84 / -1.45..+1.84 %        -1.22..+1.62 / -1.23..+1.63 %        102.8 / 47.4 s
+fast        -1.73..+2.02 / -1.73..+2.01 %        -1.42..+1.94 / -1.43..+1.94 %        101.7 / 46.7 s
+==========  ===================================  ===================================  ==========
+
+The worst supply shift keeps its size at every corner (UV 0.15, 0.30 and
+0.30 mV, OV 0.30, 0.30 and 0.50 mV at tt, slow and fast); at fast the UV
+worst changes sign, from +0.30 mV to -0.30 mV. The model's transistor trip
+search takes the same start. Its comparator block benches keep four cycles
+from the operating point, since they have no ladder to settle.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# config.mk    ORFS design settings of the deglitch filter
+# config.mk    ORFS design settings of the two-channel filter
 # ------------------------------------------------------------------------------
 
 FLOW_DIR     := $(abspath $(dir $(DESIGN_CONFIG)))
@@ -7,11 +7,13 @@ PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
 SKY130_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 SKY130_RCX   := $(PDK_ROOT)/sky130A/libs.tech/openlane
 
-export DESIGN_NAME     = deglitch
-export DESIGN_NICKNAME = deglitch
+export DESIGN_NAME     = filter2
+export DESIGN_NICKNAME = filter2
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/deglitch.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/deglitch.sv \
+                            $(PROJECT_ROOT)/rtl/enable_sequence.sv \
+                            $(PROJECT_ROOT)/rtl/filter2.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -20,8 +22,8 @@ export SYNTH_HDL_FRONTEND = slang
 # ------------------------------------------------------------------------------
 
 # The core is sized for one VDD and one VSS strap of the stock grid on met4
-# and on met5 (pitch 27 um). The cells fill a sixth of it. Its
-# corners lie on the site grid (0.46 um by 2.72 um).
+# and on met5 (pitch 27 um). The cells of both channels fill about two fifths
+# of it. Its corners lie on the site grid (0.46 um by 2.72 um).
 export DIE_AREA  = 0 0 55 55
 export CORE_AREA = 5.06 5.44 49.68 48.96
 

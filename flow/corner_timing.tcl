@@ -26,8 +26,8 @@ set_timing_derate -early -net_delay  0.95
 set_timing_derate -late  -cell_delay 1.05
 set_timing_derate -late  -net_delay  1.05
 
-# Recovery and removal belong to the worst slacks, because rst_n is released
-# on the filter's own clock.
+# Recovery and removal belong to the worst slacks, because rst_n and rst2_n
+# are released on the filter's own clocks.
 set sta_recovery_removal_checks_enabled 1
 
 # ------------------------------------------------------------------------------

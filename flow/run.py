@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# run.py    deglitch filter through the stock ORFS flow
+# run.py    two-channel filter through the stock ORFS flow
 # ------------------------------------------------------------------------------
 
 import json
@@ -212,7 +212,9 @@ def design_size(path):
         metrics = json.loads(path.read_text())
         cells = (metrics["finish__design__instance__count__stdcell"]
                  - metrics.get("finish__design__instance__count__class:tap_cell", 0))
-        return cells, metrics["finish__design__die__area"]
+        cell_area = (metrics["finish__design__instance__area__stdcell"]
+                     - metrics.get("finish__design__instance__area__class:tap_cell", 0))
+        return cells, cell_area, metrics["finish__design__die__area"]
     except (OSError, ValueError, KeyError) as error:
         stop(f"cannot read cell count and area from {path}: {error}")
 
@@ -248,17 +250,19 @@ def main():
         figures, breakdown = read_figures(timing, corners, logs / "5_2_route.json")
     except FlowError as error:
         stop(str(error))
-    cells, die_area = design_size(logs / "6_report.json")
+    cells, cell_area, die_area = design_size(logs / "6_report.json")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow: {cells} cells, die {die_area:g} um2, CPU {usage.ru_utime + usage.ru_stime:.0f} s, "
-          f"wall {time.monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"flow: {cells} cells of {cell_area:.1f} um2, die {die_area:g} um2, "
+          f"CPU {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
     print("flow: counts (" + ", ".join(corners) + "): "
           + ", ".join(f"{key} {value}" for key, value in breakdown.items()), file=sys.stderr)
 
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cells = {cells}")
+    print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"die_area_um2 = {die_area:g}")
 
 

@@ -43,6 +43,39 @@ vreset    rst_n     0         dc {{vdd}}
 .end
 """
 
+# Channel 2 of monitor2, running from time zero with channel 1 at 1.00 V
+DECK2 = """\
+hysteresis search of channel 2 of the two-rail monitor
+.include "{header}"
+.include "{netlist}"
+.include "{monitor}"
+
+vsupply   vdd       0         dc {{vdd}}
+vrail     rail      0         dc 1.0
+vrail2    rail2     0         pulse(0.8 0.8 0 1n 1n 10u 20u)
+vhyst     hyst      0         dc {{vdd}}
+vreset    rst_n     0         dc {{vdd}}
+ven2      en2       0         dc {{vdd}}
+vreset2   rst2_n    0         dc {{vdd}}
+vrefsrc   vref_src  0         dc {{vref}}
+rref      vref_src  vref      1k
+vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
+rclk      clk_src   clk_in    1k
+
+xmon      rail  rail2  vref  clk_in  hyst  rst_n  en2  rst2_n  above_uv  above_ov
++         above_uv2  above_ov2  clk2  clk_logic  vdd  0   monitor2
+cuv       above_uv   0  5f
+cov       above_ov   0  5f
+cuv2      above_uv2  0  5f
+cov2      above_ov2  0  5f
+cclk2     clk2       0  5f
+clogic    clk_logic  0  5f
+
+.save v(vdd) v(above_uv2) v(above_ov2) v(xmon.uv2_select) v(xmon.ov2_select)
+.save v(xmon.uv2_inp) v(xmon.uv2_inn) v(xmon.ov2_inp) v(xmon.ov2_inn)
+.end
+"""
+
 
 @dataclasses.dataclass(frozen=True)
 class Side:
@@ -76,6 +109,22 @@ SIDES = (Side("uv", 84, 83, 0.95, 1.00, 0.92, False),
 
 
 @dataclasses.dataclass(frozen=True)
+class Channel:
+    sides: tuple
+    deck: str
+    source: str                 # the stepped rail's source
+    scale: float                # rail over channel 1's rail, for every rail-referred setting
+    monitor: str
+
+
+CHANNELS = {
+    1: Channel(SIDES, DECK, "vrail", 1.0, "analog/monitor.spice"),
+    2: Channel((Side("uv2", 105, 104, 0.76, 0.80, 0.736, False),
+                Side("ov2", 95, 96, 0.84, 0.80, 0.864, True)), DECK2, "vrail2", 0.8, "analog/monitor2.spice"),
+}
+
+
+@dataclasses.dataclass(frozen=True)
 class Search:
     side: Side
     kind: str                   # "trip" or "return"
@@ -99,13 +148,13 @@ class Search:
         return self.side.return_units if self.kind == "return" else self.side.trip_units
 
 
-def largest_step(conditions):
-    """Largest rail step of any search, fallback bracket included."""
+def largest_step(conditions, channel=CHANNELS[1]):
+    """Largest rail step of any search, fallback bracket included, referred to channel 1's rail."""
     steps = []
-    for side in SIDES:
+    for side in channel.sides:
         trip = conditions.vref * UNITS / side.trip_units
         back = conditions.vref * UNITS / side.return_units
-        steps += [abs(side.inside - trip) + FALLBACK, abs(side.outside - back) + FALLBACK]
+        steps += [abs(side.inside - trip) / channel.scale + FALLBACK, abs(side.outside - back) / channel.scale + FALLBACK]
     return max(steps)
 
 
@@ -148,8 +197,8 @@ class Monitor:
     out inverted. The rail therefore steps only after the second decision.
     """
 
-    def __init__(self, session, conditions, cycles):
-        self.session, self.conditions = session, conditions
+    def __init__(self, session, conditions, cycles, channel=CHANNELS[1]):
+        self.session, self.conditions, self.channel = session, conditions, channel
         self.cycles = cycles
         self.drift_limit = drift_limit(conditions.period)
         self.drifts = []
@@ -163,7 +212,8 @@ class Monitor:
         return self.conditions.clock_edge(START_CYCLES + self.cycles - 1)
 
     def run(self, start, level):
-        self.session.command(f"alter @vrail[pulse] = [ {start} {level} {self.step_time} {RAIL_EDGE} {RAIL_EDGE} 10u 20u ]")
+        source = self.channel.source
+        self.session.command(f"alter @{source}[pulse] = [ {start} {level} {self.step_time} {RAIL_EDGE} {RAIL_EDGE} 10u 20u ]")
         self.session.command(f"tran 0.1n {self.last_edge + self.conditions.period - 1.5e-9}")
         return self.session.vector("time")
 
@@ -198,7 +248,7 @@ class Monitor:
         if above == search.start_above:
             last = self.held_difference(side, self.last_edge - 1e-9, time)
             previous = self.held_difference(side, self.last_edge - self.conditions.period - 1e-9, time)
-            drift = (last - previous) * UNITS / search.units
+            drift = (last - previous) * UNITS / search.units / self.channel.scale
             self.drifts.append(drift)
             if abs(drift) > self.drift_limit:
                 raise SearchError(f"{name} {search.kind}: the held input moved {drift * 1e6:.1f} uV (rail) over the "
@@ -210,12 +260,14 @@ def search_sample(monitor):
     conditions, lines = monitor.conditions, []
     out = lines.append
     out(f"settle_cycles = {monitor.cycles}")
-    for side in SIDES:
+    scale = monitor.channel.scale
+    bracket, resolution, fallback = BRACKET * scale, RESOLUTION * scale, FALLBACK * scale
+    for side in monitor.channel.sides:
         trip_search, return_search = Search(side, "trip"), Search(side, "return")
         centre = conditions.vref * UNITS / side.trip_units
-        trip = bisect_near(lambda rail: monitor.decide(trip_search, rail), centre, BRACKET, RESOLUTION, FALLBACK)
+        trip = bisect_near(lambda rail: monitor.decide(trip_search, rail), centre, bracket, resolution, fallback)
         centre = trip.level * side.trip_units / side.return_units
-        back = bisect_near(lambda rail: monitor.decide(return_search, rail), centre, BRACKET, RESOLUTION, FALLBACK)
+        back = bisect_near(lambda rail: monitor.decide(return_search, rail), centre, bracket, resolution, fallback)
         width = side.width(trip.level, back.level)
         out(f"{side.name}_trip_v = {trip.level:.6f}")
         out(f"{side.name}_trip_error_pct = {error_pct(trip.level, side.trip_nominal):.4f}")
@@ -228,18 +280,24 @@ def search_sample(monitor):
 
 
 def main(argv=None):
-    args = monitor_arguments("python3 -m hysteresis").parse_args(argv)
+    parser = monitor_arguments("python3 -m hysteresis")
+    parser.set_defaults(monitor=None)
+    parser.add_argument("--channel", type=int, choices=sorted(CHANNELS), default=1,
+                        help="channel 1 on monitor, or channel 2 on monitor2")
+    args = parser.parse_args(argv)
+    channel = CHANNELS[args.channel]
     started = time.process_time()
     try:
         if not args.header or not args.netlist:
             raise SimulationError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
         conditions = Conditions.from_environment()
-        cycles = settle_cycles(largest_step(conditions), conditions.period)
-        deck = write_deck(args.folder, args.header, args.netlist, args.monitor, DECK, "hysteresis.sp")
+        cycles = settle_cycles(largest_step(conditions, channel), conditions.period)
+        deck = write_deck(args.folder, args.header, args.netlist, args.monitor or channel.monitor, channel.deck,
+                          "hysteresis.sp")
         with open(Path(args.folder) / "ngspice.log", "w") as log:
             session = Session(log)
             session.load(deck)
-            lines = search_sample(Monitor(session, conditions, cycles))
+            lines = search_sample(Monitor(session, conditions, cycles, channel))
     except (SimulationError, SearchError) as failure:
         print(f"return search failed: {failure}", file=sys.stderr)
         return 1

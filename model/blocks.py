@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from trip.bench import (CLOCK_DELAY, CLOCK_EDGE, CYCLES, MONITOR_DRIVE, SUPPLY_HIGH, SUPPLY_LOW, WAVE_EDGE,
+from trip.bench import (CLOCK_DELAY, CLOCK_EDGE, MONITOR_DRIVE, SUPPLY_HIGH, SUPPLY_LOW, WAVE_EDGE,
                         WAVE_STEP)
 from trip.waves import WaveError, read_wrdata
 
@@ -43,11 +43,11 @@ DECISION_WAIT = 0.2             # periods from the last clock edge to the end of
 DECIDED = 0.25                  # of the supply, farthest that a settled output may sit from its rail
 PWL_PAIRS = 6                   # time and value pairs a deck line
 
-# Every bisection step runs the trip search's four cycles and reads the last
-# decision. The first cycle starts with the common source at its operating
-# point, far from the level it decays to between decisions, and a one-cycle
-# step read the offset 0.24 mV low at slow.
-STEP_CYCLES = CYCLES
+# Every bisection step runs four cycles from the operating point and reads
+# the last decision. The first cycle starts with the common source far from
+# the level it decays to between decisions, and a one-cycle step read the
+# offset 0.24 mV low at slow.
+STEP_CYCLES = 4
 
 # ------------------------------------------------------------------------------
 # Corner
@@ -198,7 +198,8 @@ vwave     vdd       vdd_base  pulse(0 0 0 1n 1n 99n 200n)
 vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
 rclk      clk_src   clk_in    1k
 
-xclock    clk_in    clk       clk_n     sample    clk_logic  vdd  0   clock_buffer
+xfront    clk_in    pulse_n   sample    clk_logic  vdd  0   clock_front
+xstage    pulse_n   clk       clk_n     vdd  0     clock_stage
 cw_clk    clk       0         10f
 cw_clk_n  clk_n     0         10f
 cw_sample sample    0         10f
@@ -387,7 +388,7 @@ def bisection(corner, name, title, supply, centre, half_width, halvings, wave=QU
                             low=number(centre - half_width), high=number(centre + half_width), decide=decide)
 
 
-def timing(corner, name, title, supply, difference, wave=QUIET_WAVE, cycles=CYCLES, bias=False):
+def timing(corner, name, title, supply, difference, wave=QUIET_WAVE, cycles=STEP_CYCLES, bias=False):
     edge = corner.clock_edge(cycles - 1)
     return TIMING.format(title=title, supply=number(supply), wave=wave, difference=difference, name=name,
                          step=number(TIME_STEP), stop=number(corner.stop(cycles)), half=number(supply / 2),
@@ -675,7 +676,7 @@ def replay(corner, records, cycles, centres):
     return {side: run.figures[f"{side}_replayed"] for side in records}, run.cpu_s + spent
 
 
-def kick(corner, divided, compared, rails=None, monitor=MONITOR, cycles=CYCLES, replayed=True):
+def kick(corner, divided, compared, rails=None, monitor=MONITOR, cycles=STEP_CYCLES, replayed=True):
     """Input disturbance of the last decision, per side, with its rail at the trip point.
 
     rails defaults to the trip points of the equation without the kick, so

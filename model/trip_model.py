@@ -80,7 +80,7 @@ def transistor_trips(folder, header, netlist, monitor, conditions):
         session.load(deck)
         circuit = trip_bench.Monitor(session, conditions)
         for side in trip_bench.SIDES:
-            circuit.quiet()
+            circuit.settle(conditions.vref / side.ratio)
             found = bisect_near(lambda rail: circuit.decide(side, rail), conditions.vref / side.ratio,
                                 trip_bench.BRACKET, trip_bench.RESOLUTION, trip_bench.FALLBACK)
             trips[side.name] = found.level

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from trip.waves import crossing
-from trip.search import SearchError, bisect, bisect_near, error_pct, larger_shift
+from trip.search import SearchError, bisect, bisect_near, drive_together, error_pct, larger_shift, narrow
 from trip.bench import Run, check_edge_inside, timing_run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,6 +87,45 @@ def test_bisect_near_refuses_trip_beyond_fallback():
 def test_bisect_near_refuses_inverted_decisions(threshold):
     with pytest.raises(SearchError, match="end of the bracket"):
         bisect_near(Counted(threshold, inverted=True), 1.05, 0.0015, 0.0002, 0.008)
+
+
+def joint(thresholds, halves=(0.0015, 0.0012), fallbacks=(0.008, 0.0064)):
+    """Two narrow searches in the same runs; returns their trips and the number of runs."""
+    centres, calls = (1.05, 0.84), []
+
+    def decide_all(levels):
+        calls.append(tuple(levels))
+        return [level > threshold for level, threshold in zip(levels, thresholds)]
+
+    searches = [narrow(centre, half, 0.0002 * half / halves[0], fallback)
+                for centre, half, fallback in zip(centres, halves, fallbacks)]
+    return drive_together(searches, decide_all, hold=lambda trip: trip.level), calls
+
+
+def test_joint_search_finds_both_thresholds():
+    (first, second), calls = joint((1.0503, 0.8397))
+    assert first.level == pytest.approx(1.0503, abs=0.0001)
+    assert second.level == pytest.approx(0.8397, abs=0.00008)
+    assert len(calls) == 4
+
+
+@pytest.mark.parametrize("thresholds", [(1.0550, 0.8397), (1.0503, 0.8350)])
+def test_joint_search_holds_the_finished_side(thresholds):
+    (first, second), calls = joint(thresholds)
+    assert first.level == pytest.approx(thresholds[0], abs=0.0001)
+    assert second.level == pytest.approx(thresholds[1], abs=0.00008)
+    longer = 0 if thresholds[0] == 1.0550 else 1
+    shorter = 1 - longer
+    finished = [trip.level for trip in (first, second)][shorter]
+    # once its search ends, the shorter side keeps its found level while the other goes on
+    assert calls[-1][shorter] == finished
+    assert len(calls) > 6
+
+
+def test_joint_search_refuses_a_short_answer():
+    searches = [narrow(1.05, 0.0015, 0.0002, 0.008), narrow(0.84, 0.0012, 0.00016, 0.0064)]
+    with pytest.raises(SearchError, match="1 decisions for 2 searches"):
+        drive_together(searches, lambda levels: [True], hold=lambda trip: trip.level)
 
 
 def test_timing_run_nearest_overdrive_in_both_orders():
@@ -164,6 +203,10 @@ def test_known_offset_in_both_polarities(tmp_path, offset):
     assert figures["ov_supply_shift_mv"] == pytest.approx(input_shift / OV_RATIO, abs=0.3)
     assert abs(figures["uv_shift_falling_mv"]) < 0.3
     assert figures["wave_low_v"] == pytest.approx(1.75)
+
+    # each side's runs start from the common source's level at the end of its settling run
+    assert figures["uv_common_start_v"] == pytest.approx(0.6, abs=0.002)
+    assert figures["ov_common_start_v"] == pytest.approx(0.6, abs=0.002)
 
 
 def test_missing_waveform_fails(tmp_path):

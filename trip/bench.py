@@ -14,7 +14,7 @@ import numpy as np
 from . import edges
 from .search import SearchError, bisect_near, error_pct, larger_shift
 from .session import Session, SimulationError
-from .waves import crossing
+from .waves import crossing, value_at
 
 # ------------------------------------------------------------------------------
 # Search settings
@@ -29,13 +29,16 @@ FALLBACK = 0.020                # V, rail, for a sample whose trip point lies fu
 WAVE_BRACKET = 0.0008           # V, rail, either side of the quiet trip point; shifts stay under 0.7 mV
 WAVE_FALLBACK = 0.008           # V, rail, when the wave moves the trip point further
 RESOLUTION = 0.0002             # V, rail
-# The first decision starts with each comparator's common source at its
-# operating point (0.2 V at slow) instead of the 1.0 V it keeps between
-# decisions, and its kick leaves up to 6 mV across tap and replica at 1.62 V,
-# falling about sevenfold a cycle. A third decision still read 0.8 mV of it,
-# so the last decision read is the fourth. Each run ends once that decision
-# has settled, not at the end of its cycle.
-CYCLES = 4                      # the first decision, then 5 tau / T of the slow ladder mode
+# From the operating point each comparator's common source starts far below
+# the level that it keeps between decisions (0.2 V against 1.0 V at slow), and
+# that first decision's kick leaves up to 6 mV across tap and replica, which a
+# third decision still read. Each run therefore starts with both common
+# sources at their running level, read once a side from a longer run at the
+# centre of the bracket, and the second decision is read (design notes 9.2).
+CYCLES = 2                      # the decision read is the last one of a run
+SETTLE_CYCLES = 3               # run that reads the running level
+SETTLE_LEAD = 1e-9              # s, before the last clock edge of that run
+COMMONS = {"uv": "xmon.xcomp_uv.common", "ov": "xmon.xcomp_ov.common"}
 READ_WAIT = 0.3                 # periods from the last clock edge to the end of a run
 WAVE_STEP = 0.1                 # V, supply square wave
 WAVE_EDGE = 1e-9                # s
@@ -72,8 +75,14 @@ vrail     rail      0         dc {{vrail}}
 vhyst     hyst      0         dc 0
 vreset    rst_n     0         dc {{vdd}}
 """ + MONITOR_DRIVE + """
+* start of each common source, set by the search once it has read the level
+.param uv_common = {{vref + 0.3}}
+.param ov_common = {{vref + 0.3}}
+.ic v(xmon.xcomp_uv.common) = {{uv_common}} v(xmon.xcomp_ov.common) = {{ov_common}}
+
 .save v(above_uv) v(above_ov) v(vdd) v(clk_in) v(xmon.clk_n)
 .save v(xmon.uv_outp) v(xmon.uv_outn) v(xmon.ov_outp) v(xmon.ov_outn)
+.save v(xmon.xcomp_uv.common) v(xmon.xcomp_ov.common)
 .end
 """
 
@@ -83,6 +92,7 @@ class Side:
     name: str
     ratio: float
     nominal: float
+    clock_n: str = "v(xmon.clk_n)"      # the comparator's tail clock
 
     @property
     def flag(self):
@@ -143,6 +153,8 @@ class Conditions:
 class Monitor:
     """The monitor in one ngspice instance, stepped through rail levels."""
 
+    commons = COMMONS
+
     def __init__(self, session, conditions):
         self.session, self.conditions = session, conditions
         self.quiet()
@@ -177,17 +189,35 @@ class Monitor:
         self.wave = "rising" if rising else "falling"
         self.wave_decision = None
 
-    def run(self, rail):
+    def run(self, rail, cycles=CYCLES):
         self.session.command(f"alter vrail dc = {rail}")
-        self.session.command(f"tran 0.1n {self.conditions.clock_edge(CYCLES - 1) + READ_WAIT * self.conditions.period}")
+        self.session.command(f"tran 0.1n {self.conditions.clock_edge(cycles - 1) + READ_WAIT * self.conditions.period}")
         return self.session.vector("time")
+
+    def settle(self, rail):
+        """Start every later run with each common source at its running level near rail.
+
+        The levels are read before the last clock edge of a longer run and
+        set through the deck's .ic parameters. reset reloads the deck, which
+        keeps the sample's mismatch draw and drops every alter, so the
+        steady supply is set again. Returns {comparator: level}.
+        """
+        self.quiet()
+        time = self.run(rail, SETTLE_CYCLES)
+        moment = self.conditions.clock_edge(SETTLE_CYCLES - 1) - SETTLE_LEAD
+        levels = {name: value_at(time, self.session.vector(f"v({node})"), moment) for name, node in self.commons.items()}
+        for name, level in levels.items():
+            self.session.command(f"alterparam {name}_common = {level:.5f}")
+        self.session.command("reset")
+        self.quiet()
+        return levels
 
     def last_decision(self, side, time):
         """Delays of the tail and of the decision after the last clock edge's 50% point."""
         edge = self.conditions.clock_edge(CYCLES - 1)
         supply = self.session.vector("v(vdd)")
         half = 0.5 * supply[np.searchsorted(time, edge)]
-        tail = crossing(time, self.session.vector("v(xmon.clk_n)"), half, edge - 1e-9, falling=True)
+        tail = crossing(time, self.session.vector(side.clock_n), half, edge - 1e-9, falling=True)
         decided = [crossing(time, self.session.vector(name), half, edge, falling=True) for name in side.outputs]
         decided = [moment for moment in decided if moment is not None]
         if tail is None or not decided:
@@ -195,7 +225,10 @@ class Monitor:
         return tail - edge, min(decided) - edge
 
     def decide(self, side, rail):
-        time = self.run(rail)
+        return self.read(side, rail, self.run(rail))
+
+    def read(self, side, rail, time):
+        """The side's flag at the end of the last run, with its decision timing."""
         flag, supply = self.session.vector(side.flag)[-1], self.session.vector("v(vdd)")[-1]
         tail, decision = self.last_decision(side, time)
         if self.wave is not None:
@@ -255,9 +288,10 @@ def search_sample(monitor, plan, sweep=False):
     out(f"wave_high_v = {conditions.wave_low + WAVE_STEP:.4f}")
     for side in SIDES:
         centre = conditions.vref / side.ratio
-        monitor.quiet()
+        start = monitor.settle(centre)
         quiet = bisect_near(lambda rail: monitor.decide(side, rail), centre, BRACKET, RESOLUTION, FALLBACK)
         timed = timing_run(monitor.runs, quiet.level, TIMING_OVERDRIVE)
+        out(f"{side.name}_common_start_v = {start[side.name]:.4f}")
         out(f"{side.name}_trip_v = {quiet.level:.6f}")
         out(f"{side.name}_error_pct = {error_pct(quiet.level, side.nominal):.4f}")
         out(f"{side.name}_tail_ns = {timed.tail * 1e9:.3f}")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# run_logic.py    deglitch filter bench on Icarus
+# run_logic.py    filter benches on Icarus
 # ------------------------------------------------------------------------------
 
 import json
@@ -9,13 +9,17 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-BENCH    = Path(__file__).resolve().parent
-RTL      = BENCH.parent
-ROOT     = RTL.parent
-TOPLEVEL = "deglitch"
-MODULE   = "deglitch_bench"
-SEED     = 1
-RESET    = "reset_leaves_no_unknowns"
+BENCH = Path(__file__).resolve().parent
+RTL   = BENCH.parent
+ROOT  = RTL.parent
+SEED  = 1
+RESET = "reset_leaves_no_unknowns"
+
+# (top level, cocotb module, sources)
+BENCHES = (
+    ("deglitch", "deglitch_bench", ["deglitch.sv"]),
+    ("filter2",  "filter2_bench",  ["deglitch.sv", "enable_sequence.sv", "filter2.sv"]),
+)
 
 
 def stop(message):
@@ -33,7 +37,7 @@ def build_folder():
 # Simulation
 # ------------------------------------------------------------------------------
 
-def simulate(folder, checks, results):
+def simulate(folder, toplevel, module, sources, checks, results):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -46,13 +50,13 @@ def simulate(folder, checks, results):
     # not run says so.
     try:
         runner = get_runner("icarus")
-        runner.build(sources=[RTL / "deglitch.sv"], hdl_toplevel=TOPLEVEL,
+        runner.build(sources=[RTL / source for source in sources], hdl_toplevel=toplevel,
                      build_dir=folder, always=True, log_file=folder / "build.log")
     except (Exception, SystemExit) as error:
         stop(f"Icarus build failed ({error}), see {folder / 'build.log'}")
 
     try:
-        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder,
+        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=folder,
                     test_dir=folder, seed=SEED, results_xml=str(results),
                     extra_env={"DEGLITCH_RESULTS": str(checks)},
                     log_file=folder / "sim.log")
@@ -91,15 +95,14 @@ def read_checks(checks):
     return records
 
 
-def main():
-    folder = build_folder()
+def run_bench(folder, toplevel, module, sources):
     folder.mkdir(parents=True, exist_ok=True)
     checks  = folder / "checks.jsonl"
     results = folder / "results.xml"
     for stale in (checks, results):
         stale.unlink(missing_ok=True)
 
-    simulate(folder, checks, results)
+    simulate(folder, toplevel, module, sources, checks, results)
     tests   = failed_tests(results)
     records = read_checks(checks)
 
@@ -111,13 +114,22 @@ def main():
         failures += failed_checks if failed_checks else int(failed)
 
     if RESET not in records:
-        stop(f"{RESET} did not run, see {folder / 'sim.log'}")
+        stop(f"{toplevel}: {RESET} did not run, see {folder / 'sim.log'}")
     reset_unknowns = sum(record["unknowns"] for record in records.values())
 
-    print(f"logic bench: {len(tests)} tests, {sum(tests.values())} failed, "
-          f"log in {folder / 'sim.log'}", file=sys.stderr)
-    print(f"failures = {failures}")
-    print(f"reset_unknowns = {reset_unknowns}")
+    print(f"logic bench {toplevel}: {len(tests)} tests, {sum(tests.values())} failed, "
+          f"{failures} failures, {reset_unknowns} unknowns, log in {folder / 'sim.log'}",
+          file=sys.stderr)
+    return failures, reset_unknowns
+
+
+# Figures are printed only once every bench has run, so a bench that could not
+# run leaves both rows without a figure.
+def main():
+    totals = [run_bench(build_folder() / toplevel, toplevel, module, sources)
+              for toplevel, module, sources in BENCHES]
+    print(f"failures = {sum(failures for failures, _ in totals)}")
+    print(f"reset_unknowns = {sum(unknowns for _, unknowns in totals)}")
 
 
 if __name__ == "__main__":

@@ -58,19 +58,23 @@ bselectn select_n vss   v = v(vdd) - v(select)
 * The pulse ends when the delayed copy of clk_in crosses half supply
 * (RC ln 2) and the switches close again at 0.7 of the supply (RC ln 3.3).
 * sample has no RC, so it opens 0.2 ns ahead of clk.
-.subckt clock_buffer clk_in clk clk_n sample clk_logic vdd vss
+.subckt clock_front clk_in pulse_n sample clk_logic vdd vss
 bfirst   first    vss   v = v(vdd) * 0.5 * (1 + tanh((v(clk_in) - 0.5 * v(vdd)) / 0.02))
 rdelay   first    delayed  10k
 cdelay   delayed  vss   1p
-bclk     clk_x    vss   v = v(first) * 0.5 * (1 - tanh((v(delayed) - 0.5 * v(vdd)) / 0.02))
-bclk_n   clk_n_x  vss   v = v(vdd) - v(clk_x)
+bpulse   pulse_n  vss   v = v(vdd) - v(first) * 0.5 * (1 - tanh((v(delayed) - 0.5 * v(vdd)) / 0.02))
+bsample  sample   vss   v = v(vdd) - v(first) * 0.5 * (1 - tanh((v(delayed) - 0.7 * v(vdd)) / 0.02))
+blogic   clk_logic vss  v = v(vdd) - v(first)
+.ends clock_front
+
+.subckt clock_stage pulse_n clk clk_n vdd vss
+bclk     clk_x    vss   v = v(vdd) - v(pulse_n)
+bclk_n   clk_n_x  vss   v = v(pulse_n)
 rclk     clk_x    clk   1k
 rclk_n   clk_n_x  clk_n 1k
 cclk     clk      vss   0.2p
 cclk_n   clk_n    vss   0.2p
-bsample  sample   vss   v = v(vdd) - v(first) * 0.5 * (1 - tanh((v(delayed) - 0.7 * v(vdd)) / 0.02))
-blogic   clk_logic vss  v = v(vdd) - v(first)
-.ends clock_buffer
+.ends clock_stage
 
 * ------------------------------------------------------------------------------
 * Comparator, outputs 1 ns late, both high while clk is low

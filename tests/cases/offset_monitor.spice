@@ -44,4 +44,14 @@ cov_n    ov_outn  vss   1p
 bflag_uv above_uv vss   v = v(vdd) * 0.5 * (1 + tanh(v(uv_diff) / 1u))
 bflag_ov above_ov vss   v = v(vdd) * 0.5 * (1 + tanh(v(ov_diff) / 1u))
 
+* common sources that the search reads and restarts from, at vdd / 3
+xcomp_uv vdd vss common_source
+xcomp_ov vdd vss common_source
+
 .ends monitor
+
+.subckt common_source vdd vss
+rhigh    vdd      common   2meg
+rlow     common   vss      1meg
+ccommon  common   vss      1f
+.ends common_source
