@@ -145,8 +145,8 @@ mean and -/+ 3 sigma of the mismatch run with divider mismatch included
 ==========================  ===============  ===============  ===============  =======
 Figure                      tt               slow             fast             Limit
 ==========================  ===============  ===============  ===============  =======
-UV trip error               -1.50 .. +1.86%  -1.45 .. +1.84%  -1.73 .. +2.02%  2.5%
-OV trip error               -1.25 .. +1.67%  -1.22 .. +1.62%  -1.42 .. +1.94%  2.5%
+UV trip error               -1.51 .. +1.86%  -1.46 .. +1.85%  -1.73 .. +2.01%  2.5%
+OV trip error               -1.25 .. +1.67%  -1.22 .. +1.62%  -1.43 .. +1.94%  2.5%
 ==========================  ===============  ===============  ===============  =======
 
 The 20 samples that CI draws sit 0.15% to 0.26% high on average at every
@@ -154,7 +154,7 @@ corner, which is their draw: over 200 samples at slow (``make mismatch-200
 MISMATCH_CORNER=slow``, commit f9fbdb6, extracted) the means are +0.04% and
 +0.03% and the trip error spans -1.50 .. +1.58% (UV) and -1.44 .. +1.51% (OV),
 with sigmas of 0.51% and 0.49%. The UV figure at fast reaches the design's
-own budget of 2.0% on this draw (section 9). A second fixed draw of 20
+own budget of 2.0% on this draw (section 10). A second fixed draw of 20
 samples a corner (``--seed 2``, commit f9fbdb6) stays within -1.76 .. +1.81%.
 The 200-sample run at fast (UV -1.65 .. +1.66%, OV -1.71 .. +1.66%) was made
 on commit 6ea70b6, before hysteresis, and was not repeated.
@@ -299,16 +299,21 @@ input's error falls each cycle as a time constant of 28.9 ns, 39.3 ns and
 5.3 Filter timing
 -----------------
 
-The filter is routed by the kit's stock OpenROAD flow on sky130hd and timed
-at the slow and fast Liberty corners with a 5% derate, clk_logic at 10 MHz
-(flow bench). The flags are taken to arrive 31 ns to 90 ns after the
-filter's clock edge, which covers a clk_in duty of 20% to 70% (section 5.4).
+The two-channel filter (rtl/filter2.sv, both deglitch filters and channel
+2's enable sequence) is routed by the kit's stock OpenROAD flow on sky130hd
+and timed at the slow and fast Liberty corners with a 5% derate, clk_logic
+at 10 MHz (flow bench). The flags are taken to arrive 31 ns to 90 ns after
+the filter's clock edge, which covers a clk_in duty of 20% to 70% (section
+5.4). clk2 is a second clock, 55 ns to 62 ns after clk_logic with 26 ns of
+uncertainty for the duty range. The worst setup path is rst2_n, launched on
+clk2's rising edge with 2 ns left for the select gates before the shortest
+pulse ends; the filter's own setup slack is 8.20 ns at slow.
 
 =====================  ==================  ==================  =======
 Figure                 slow (ss, 1.60 V)   fast (ff, 1.95 V)   Limit
 =====================  ==================  ==================  =======
-setup slack            8.42 ns             9.36 ns             0
-hold slack             0.81 ns             0.22 ns             0
+setup slack            2.80 ns             4.14 ns             0
+hold slack             0.79 ns             0.21 ns             0
 violations             0                   0                   0
 =====================  ==================  ==================  =======
 
@@ -412,26 +417,135 @@ divider and replica        9200 um2           266 res_high_po units of 1.41 um b
 hold capacitors            280 um2            4 cap_mim_m3_1 of 7.2 um square at 8.4 um pitch, estimate
 sampling and select        30 um2             4 minimum and 8 twice-minimum nfet_01v8_lvt, estimate
 clock buffer, latches      190 um2            about sixteen gates of standard-cell size (the two selects among them), and the pulse delay's 200 um resistor and 16 um2 capacitor, estimate
-deglitch filter            3025 um2           die of the routed filter, 16% of its core used (flow)
-total                      about 14000 um2    estimate
+deglitch filter            3025 um2           die of the routed two-channel filter, 708 um2 of cells (flow)
+total, monitor             about 14000 um2    estimate
+channel 2 in monitor2      about 12000 um2    two drawn comparators, 266 units of 1.41 um by 10.5 um at a 2.6 um by 15.2 um pitch, the same capacitors and switches, and two latched gates, estimate
 =========================  =================  ============================================================
 
 The hold capacitors can sit above the ladder on metal 3, which would take
 their area off the total.
 
-9. Open rows
-============
+9. Second rail
+==============
 
-Every limit of the specification is met at every corner. Two items stand
-in signoff/pending with the second rail, which is not built yet: a stretch
-row and one of the design's own budgets.
+9.1 Design
+-----------
+
+``monitor2`` (analog/monitor2.spice) is the two-rail monitor. Channel 1 is
+``monitor``'s channel, and channel 2 watches rail2, a 0.8 V rail, with the
+same cells: a 133-unit ladder in spans of 28, 1, 8, 1 and 95 units
+(105/133 = 0.6/0.76 and 95/133 = 0.6/0.84), its replica, four sampled
+comparator inputs, two comparators, two latches and two selects. Channel 2's
+unit is 9.5 um long (2.70 kohm at tt) against channel 1's 8.62 um, since its
+taps see a lower resistance. An NMOS foot switch (8 um by 0.15 um, 93 ohm at
+slow, 0.024% of the ladder) opens channel 2's ladder while en2 is low, and an
+identical device, always on, sits at the foot of its replica. Both channels
+share the reference pin, clk_in, the supply and the clock buffer's front end.
+Each channel's comparator pulse, complement and sampling phase come from a
+gated final stage whose enable is latched while the front end's sampling
+phase is low, so en2 changing at any moment gives channel 2 either no pulse
+or a whole one. Channel 1's gate has its enable tied on, so both channels
+see one delay.
+
+The two-channel filter (rtl/filter2.sv) holds two deglitch filters with the
+same counts. Its enable sequence counts channel 2's gated decisions on clk2
+and clears the count at once when en2 or rst_n is low. rst2_n rises as the
+fourth gated decision starts, so the first three, taken while the held
+inputs recover from the open foot and the comparators' common sources from
+the pause, are discarded. rst2_n resets channel 2's filter and holds its
+selects on the trip nodes.
+
+9.2 Pins
+---------
+
+``monitor2`` has ``monitor``'s pins and the pins below.
+
+==========  =============  ===================================================================
+Pin         Direction      Description
+==========  =============  ===================================================================
+rail2       in             monitored 0.8 V rail, loaded by its ladder (about 360 kohm at tt)
+                           while en2 = 1
+en2         in             1 runs channel 2; 0 stops its clock (clk2 low, clk2_n and sample2
+                           high) and opens its ladder's foot
+rst2_n      in, from the   channel 2's reset, low while rst_n or en2 is low and until the
+            filter         fourth gated decision after en2 rises
+above_uv2   out            1 while rail2 is above the UV2 trip point
+above_ov2   out            1 while rail2 is above the OV2 trip point
+clk2        out            channel 2's gated comparator pulse, counted by the filter
+pgood2      out, filter    channel 2's PGOOD, 4-out and 8-in counts, 0 while rst2_n is low
+==========  =============  ===================================================================
+
+9.3 Thresholds
+---------------
+
+The table gives both channels' nominal thresholds. Channel 1 in ``monitor``
+is specified in sections 4.1 and 4.4.
+
+========================  ============  ============
+Threshold                 Channel 1     Channel 2
+========================  ============  ============
+UV trip, rail falling     0.95000 V     0.76000 V
+UV return, rail rising    0.96145 V     0.76731 V
+OV trip, rail rising      1.05000 V     0.84000 V
+OV return, rail falling   1.03636 V     0.83125 V
+========================  ============  ============
+
+Measured on ``monitor2`` at tt on the nominal sample with both channels
+running (extracted, CI, trip2 and returns2 benches), channel 2 trips at
+0.75992 V (-0.010%) and 0.83992 V (-0.009%), and returns at 0.76731 V
+(-0.000%) and 0.83113 V (-0.015%), with widths of 7.370 mV (+0.85%) and
+8.686 mV (-0.74%). Under the supply wave its trip points move by 0.08 mV
+at rail2, against 4 mV. Channel 1's trip points are the same with channel 2
+running as with en2 = 0, to the search's 0.2 mV step. The tap time constant
+of channel 2 at slow is 37.6 ns, against 50 ns. RECORD_SENTENCE
+
+9.4 Enable timing
+------------------
+
+pgood2 asserts 9.5 to 11.4 cycles after en2 rises at slow with hyst = 1,
+rail2 at 0.836 V or 0.764 V, for en2 rising at ten phases 10 ns apart after
+1 us low, against 13 (enable bench, extracted). After an en2 low pulse of
+40 ns the sequence restarts and pgood2 is back 10.96 cycles after the
+pulse. PGOOD and channel 1's flags do not move while en2 changes.
+
+9.5 Current
+------------
+
+The analog current at tt and 10 MHz from vdd, rail and rail2 is given in the
+table (current2 bench, extracted).
+
+=========  ============  ============  ==========
+Mode       Current       rail2 share   Limit
+=========  ============  ============  ==========
+en2 = 0    11.66 uA      0.01 nA       12 uA
+en2 = 1    20.37 uA      2.23 uA       21 uA
+=========  ============  ============  ==========
+
+9.6 Clock gate
+---------------
+
+en2 was stepped across both clk_in edges in 50 ps steps, over -2 ns to
++3 ns around each edge and in both directions, on the clock cells alone
+(clock_gate bench, 404 cycles a corner). No channel-2 pulse came out
+shorter than 90% of a full one at any corner, and channel 1's clock in
+``monitor2`` rises 28.6 ps, 9.5 ps and 23.2 ps later than ``monitor``'s at tt,
+slow and fast, against 50 ps. A full pulse is 9.4 ns at tt, 16.6 ns at slow
+and 7.5 ns at fast.
+
+
+10. Open rows
+=============
+
+Every limit of the specification is met at every corner, and every part of
+it is built. Two items stand in signoff/pending: a stretch row and one of
+the design's own budgets.
 
 ===========================================  ====================  ========================================
 Row                                          Result                Reason
 ===========================================  ====================  ========================================
 decision time, stretch                       7.28 ns at slow       the comparator is centred on supply
                                                                    rejection, which ranks above it
-trip error budget, 2.0% on the CI seed       +2.02% (UV, fast)     the CI draw's 20 samples sit 0.15% high
+trip error budget, 2.0% on the CI seed       +2.01% (UV, fast)     the CI draw's 20 samples sit 0.15% high
                                                                    on average; the 2.5% limit holds
 ===========================================  ====================  ========================================
 

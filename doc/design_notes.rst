@@ -1471,3 +1471,119 @@ The worst supply shift keeps its size at every corner (UV 0.15, 0.30 and
 worst changes sign, from +0.30 mV to -0.30 mV. The model's transistor trip
 search takes the same start. Its comparator block benches keep four cycles
 from the operating point, since they have no ladder to settle.
+
+One two-channel trip sample was timed on a sketch of ``monitor2`` before
+the other benches were written: 161.7 s of CPU at tt on the nominal sample
+(``signoff sim signoff/samara_watch.toml trip2 --corner tt``, first cut of
+the clock gate, comparator extracted). It bisects the rail and rail2 in the
+same runs and adds channel 1's quiet search with en2 = 0, so it costs about
+3.5 one-channel samples of the new search.
+
+9.2 A cell defined in another cell's file is not supplied
+---------------------------------------------------------
+
+The clock buffer was first split into a front end and a final stage as
+three subcircuits in analog/clock_buffer.spice. ``monitor2`` instantiates
+the front end but not ``clock_buffer``, so signoff, which supplies a deck
+with the cells that it instantiates, left the file out, and every deck on
+``monitor2`` stopped with "unknown subckt ... clock_front". A deck bench
+cannot name its cells either ("does not instantiate sampler, clock_buffer").
+The front end and the final stage are now cells of their own
+(analog/clock_front.spice, analog/clock_stage.spice), and ``clock_buffer``
+is a level above them in analog/monitor.spice. ``monitor``'s devices, sizes
+and nodes are unchanged.
+
+9.3 The gated stage was 95 ps to 142 ps late
+--------------------------------------------
+
+The first cut of the gated final stage (a NOR2 of pulse_n and the latched
+enable in place of the split inverter, the rest of ``monitor``'s stage, the
+sampling phase through an inverter and a NAND2) met the pulse count at every
+corner but lagged ``monitor``'s clock by 95 ps at tt, 142 ps at slow and
+70 ps at fast (clk_n: 106, 164 and 76 ps), against 50 ps (``signoff sim
+signoff/samara_watch.toml clock_gate --corner C``). Both channels' NOR inputs
+load the shared pulse_n, which thus falls later than in ``monitor``, and the
+NOR's two series pull-ups are weaker than the inverter's one. Five sizings
+were run at tt in copies of the tree (not kept):
+
+=================================================================  ========  ========
+Sizing (W in um)                                                   clk (ps)  clk_n (ps)
+=================================================================  ========  ========
+NOR pull-ups 3.36 and 1.26                                         61.0      60.7
+NOR pull-ups 3.36 and 1.68                                         60.3      57.1
+NOR 3.36 / 1.26, clk pull-up 2.52, clk_n pull-down 1.26            46.9      37.7
+as above and third-stage pull-down 0.64 (kept)                     28.6      41.4
+as above with NOR pull-up 1.68                                     27.3      37.6
+=================================================================  ========  ========
+
+The kept sizing gives 28.6, 9.5 and 23.2 ps (clk) and 41.4, 49.0 and 27.8 ps
+(clk_n) at tt, slow and fast. The gated sampling phase leads clk_n's fall by
+0.16, 0.23 and 0.13 ns, against 0.19, 0.33 and 0.16 ns in ``monitor``,
+because the gate's clk_n got faster and its sampling phase has two more
+stages; the switch is already off before the sampling phase reaches half
+supply, and channel 1's trip shift with channel 2 running is the row that
+would show a kick reaching the shared reference. The pulse is 0.4 ns to
+0.8 ns (4% to 5%) longer than ``monitor``'s.
+
+9.4 d_cosim stopped on a time reversal
+--------------------------------------
+
+The first run of the enable bench at slow stopped at 7.72 us with "time
+reversal (7.72069e-06->7.720601138e-06) in Icarus Shim VPI" at both rail2
+levels. en2 fell there, inside a comparator pulse, and opened the ladder's
+foot. A time step rejected just after the filter's input bridge had passed
+the 1 ns en2 edge handed the same edge again at an earlier time, which the
+co-simulation cannot take back. The en2 edges of the enable bench now take
+10 ps, so the bridge finds each at the same moment on a repeated step, and
+both levels ran through (``signoff sim signoff/samara_watch.toml enable
+--corner slow``, copy of the tree). The window and step decks move en2 never
+or once at time zero.
+
+9.5 Release on the fourth gated decision
+----------------------------------------
+
+Releasing channel 2's reset at the end of its third gated decision would
+let the filter sample that third decision at the next rising clk_logic edge,
+so only two decisions would be discarded, and the selects would see rst2_n
+move during the reset that loads them. The enable sequence
+(rtl/enable_sequence.sv) counts the falling edges of clk2 whose pulse began
+after the last clear, and raises rst2_n on the rising edge of clk2 that
+starts the fourth decision: the filter's first sample is that decision, and
+the selects move while the sampling switches are open. pgood2 then asserts
+on the 11th gated decision, 10.5 to 11.4 cycles after en2 at slow in the
+enable bench. The cocotb bench checks the count for en2 rising in each half
+cycle and a low pulse shorter than a cycle.
+
+9.6 Window walk read one level early
+------------------------------------
+
+The first run of window2 reported 32 wrong states: rail2 left 0.80 V at
+9.6 us, one level before the checks expected it, so every rail2 level was
+read against the next one's expectation. The rail2 walk now starts at
+11.2 us, after the rail's last level.
+
+9.7 Channel 2's unit and foot
+-----------------------------
+
+Channel 2's taps have a lower Thevenin resistance than channel 1's, so its
+unit was lengthened as far as the 40 ns budget at slow allows with margin
+(scratch runs of a channel-2 test top, ``taps`` at slow, not kept):
+
+========  ==========  ==========
+l (um)    tau (ns)    lag (ns)
+========  ==========  ==========
+10.0      35.7        35.6
+10.5      37.6        37.3
+11.0      39.5        39.1
+11.5      41.4        40.8
+========  ==========  ==========
+
+At 10.5 um (2.70 kohm at tt) rail2 draws 2.23 uA at tt against 2.66 uA with
+channel 1's unit, 0.43 uA saved instead of the 0.7 uA the plan expected,
+because the longer unit also adds ladder capacitance. The foot (nfet_01v8,
+8 um by 0.15 um) reads 92.6, 94.7 and 115.2 ohm at slow, tt and fast,
+0.024% to 0.035% of the ladder against 0.05%. It raises both taps by the
+same fraction (+0.007% UV and +0.010% OV at tt), which lowers both trip
+points by that much. Its copy in the replica sits at vref with body effect
+and reads up to 417 ohm at slow; it carries no current, so it changes the
+replica's impedance by about a seventh of a unit at the far end.

@@ -855,3 +855,140 @@ with a partial run of the hysteresis netlist before the fix.
      - -1.44% .. +1.51%
 
 The review's outside draw (1.94 mV) is not held here and was not rerun.
+
+12. Review of hysteresis and the second-rail plan
+=================================================
+
+The plan for the second rail was reviewed against the built hysteresis
+netlist. Each finding is kept below with the test or run that covers it;
+design notes 9 gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P6
+     - hyst = 1, rail2 at 0.836 V, en2 low for 1 us and then high: with the
+       foot open every held tap input of channel 2 restarts at rail2, and
+       flops on clk_logic could release the selects after decision 1,
+       which is wrong and at slow inverted.
+     - high
+     - Channel 2's own gated decisions are counted in the filter
+       (rtl/enable_sequence.sv), cleared at once by en2 = 0 or rst_n = 0;
+       rst2_n rises as the fourth gated decision starts, so three are
+       discarded (design notes 9.5). The foot closes from en2.
+     - own rows enable_latency, enable_short_pulse and
+       enable_channel1_undisturbed (``enable`` bench at slow, hyst = 1,
+       rail2 at 0.836 V and 0.764 V, ten phases 10 ns apart after 1.01 us
+       low, one 40 ns low pulse); the filter2 cocotb bench.
+     - met: pgood2 10.51 to 11.41 cycles after en2 at both levels, 10.96
+       cycles after the short pulse, no channel-1 upset (CI on a clean
+       clone of commit 763fe79).
+   * - P7
+     - The two-rail current row leaned on a fallback that breaks channel
+       1's tap row.
+     - high
+     - Channel 1's ladder kept; channel 2's unit lengthened to 10.5 um
+       (37.6 ns at slow, design notes 9.7); the gate reads no new node of
+       the RC delay, only the front end's NAND outputs.
+     - own rows channel2_tap_time_constant (slow), monitor2_current_disabled
+       and monitor2_current_enabled (tt).
+     - met: 37.6 ns at slow; 11.66 uA with en2 = 0 and 20.37 uA with
+       en2 = 1 at tt (same run).
+   * - P8
+     - A two-channel trip sample costs about twice a one-channel one, and
+       CI must stay within 180 CPU minutes for a 2-core machine.
+     - medium
+     - monitor2 runs at tt on the nominal sample (one joint search of rail
+       and rail2, returns, currents, window walk), the enable row at slow
+       and the clock-gate deck at every corner; 20 samples and the corners
+       of channel 2 are the recorded make target channel2-record. Every
+       trip-search step starts from the running level of the common
+       sources and reads the second decision, which agrees with the fourth
+       within one step on the CI seed at every corner (design notes 9.1).
+     - CI CPU and wall time; one two-channel sample timed on a sketch
+       (161.7 s at tt).
+     - met: CPU_FINAL
+   * - R14
+     - The slow supply shift was a start-up residue that the search read;
+       the first decision after power-up or a long clock pause is inverted
+       at slow.
+     - medium
+     - The search starts each run from the running level (P8). Channel 2's
+       enable sequence discards three gated decisions (P6). A weak device
+       holding the common source near its running level is left to the
+       comparator's redraw with the whole monitor, with a row on the first
+       decision from the operating point.
+     - ``trip`` bench at every corner; enable rows at slow.
+     - met for the search and channel 2; the comparator change is carried
+       to the drawing of the whole monitor.
+   * - R15
+     - The trip error's margin rests on the comparator's offset: UV +2.02%
+       (now +2.01%) on the CI seed at fast against the design's 2.0% budget.
+     - medium
+     - Carried to the drawing of the whole monitor: a larger pair area at
+       the same headroom, weighed against the kick on the held nodes, the
+       decision time and supply rejection, with ``make mismatch-200`` at
+       fast before and after.
+     - ``trip`` bench; signoff/pending row trip-error-budget-ci-seed.
+     - open, carried to the drawing of the whole monitor.
+
+13. Findings of the second-rail work
+====================================
+
+Building the second rail turned up the cases below (design notes 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - N1
+     - A subcircuit defined inside another cell's file is not supplied to a
+       deck that instantiates only it (clock_front inside clock_buffer.spice).
+     - high
+     - The clock front end and final stage are cells of their own;
+       ``clock_buffer`` is a level above them in monitor.spice.
+     - every bench on ``monitor2``; the locked rows on ``monitor``.
+     - met: SIGNOFF PASS with ``monitor`` unchanged device for device.
+   * - N2
+     - Both channels' gates load the shared pulse_n, and the first gated
+       stage lagged ``monitor``'s clock by up to 142 ps (slow).
+     - medium
+     - Widened NOR pull-ups, third-stage pull-down and final drivers.
+     - own row clock_gate_delay_match at every corner.
+     - met: 28.6, 9.5 and 23.2 ps.
+   * - N3
+     - A 1 ns en2 edge inside a comparator pulse stopped the co-simulation
+       with a time reversal after a rejected step.
+     - medium
+     - 10 ps en2 edges in the enable bench.
+     - ``enable`` bench at slow, both levels.
+     - met.
+   * - N4
+     - Releasing channel 2 at the end of its third decision discards only
+       two and moves the selects during their own reset.
+     - medium
+     - rst2_n rises as the fourth gated decision starts.
+     - filter2 cocotb bench; enable rows.
+     - met.
+   * - N5
+     - The gated sampling phase leads the tails by 0.13 ns at fast, against
+       0.16 ns in ``monitor``.
+     - low
+     - None: the switch turns off before the phase reaches half supply.
+       Channel 1's trip shift with channel 2 running would show a kick on
+       the shared reference.
+     - own row channel1_shift_with_channel2.
+     - met at tt (0.00 mV); -0.195 mV at fast in the channel-2 record.

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from trip.bench import LOGIC_BAND, MONITOR_DRIVE, RESOLUTION, Conditions, monitor_arguments, write_deck
+from trip.joint import MONITOR2_DRIVE
 from trip.search import SearchError, bisect_near, error_pct
 from trip.session import Session, SimulationError
 from trip.waves import value_at
@@ -57,20 +58,7 @@ vhyst     hyst      0         dc {{vdd}}
 vreset    rst_n     0         dc {{vdd}}
 ven2      en2       0         dc {{vdd}}
 vreset2   rst2_n    0         dc {{vdd}}
-vrefsrc   vref_src  0         dc {{vref}}
-rref      vref_src  vref      1k
-vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
-rclk      clk_src   clk_in    1k
-
-xmon      rail  rail2  vref  clk_in  hyst  rst_n  en2  rst2_n  above_uv  above_ov
-+         above_uv2  above_ov2  clk2  clk_logic  vdd  0   monitor2
-cuv       above_uv   0  5f
-cov       above_ov   0  5f
-cuv2      above_uv2  0  5f
-cov2      above_ov2  0  5f
-cclk2     clk2       0  5f
-clogic    clk_logic  0  5f
-
+""" + MONITOR2_DRIVE + """
 .save v(vdd) v(above_uv2) v(above_ov2) v(xmon.uv2_select) v(xmon.ov2_select)
 .save v(xmon.uv2_inp) v(xmon.uv2_inn) v(xmon.ov2_inp) v(xmon.ov2_inn)
 .end

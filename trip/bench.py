@@ -63,14 +63,19 @@ cov       above_ov   0  5f
 clogic    clk_logic  0  5f
 """
 
-DECK = """\
-trip search of the window monitor
+# Models, cells and monitor, and the supply with its square-wave source
+SEARCH_HEAD = """\
 .include "{header}"
 .include "{netlist}"
 .include "{monitor}"
 
 vsupply   vdd_base  0         dc {{vdd}}
 vwave     vdd       vdd_base  pulse(0 0 0 1n 1n 99n 200n)
+"""
+
+DECK = """\
+trip search of the window monitor
+""" + SEARCH_HEAD + """\
 vrail     rail      0         dc {{vrail}}
 vhyst     hyst      0         dc 0
 vreset    rst_n     0         dc {{vdd}}

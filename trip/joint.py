@@ -25,20 +25,9 @@ CHANNEL2 = (Side("uv2", 105 / 133, 0.76, "v(xmon.clk2_n)"), Side("ov2", 95 / 133
 PAIRS = tuple(zip(bench.SIDES, CHANNEL2))
 COMMONS = {name: f"xmon.xcomp_{name}.common" for name in ("uv", "ov", "uv2", "ov2")}
 
-DECK = """\
-trip search of the two-rail monitor
-.include "{header}"
-.include "{netlist}"
-.include "{monitor}"
-
-vsupply   vdd_base  0         dc {{vdd}}
-vwave     vdd       vdd_base  pulse(0 0 0 1n 1n 99n 200n)
-vrail     rail      0         dc {{vrail}}
-vrail2    rail2     0         dc {{0.8 * vrail}}
-vhyst     hyst      0         dc 0
-vreset    rst_n     0         dc {{vdd}}
-ven2      en2       0         dc {{vdd}}
-vreset2   rst2_n    0         dc {{vdd}}
+# Reference and clock behind 1 kohm each, and monitor2 with its loads. Each
+# deck adds its supply, its rails and the hyst, rst_n, en2 and rst2_n levels.
+MONITOR2_DRIVE = """\
 vrefsrc   vref_src  0         dc {{vref}}
 rref      vref_src  vref      1k
 vclk      clk_src   0         pulse(0 {{vdd}} {delay} {edge} {edge} {{0.5/fclk - {edge}}} {{1/fclk}})
@@ -52,7 +41,18 @@ cuv2      above_uv2  0  5f
 cov2      above_ov2  0  5f
 cclk2     clk2       0  5f
 clogic    clk_logic  0  5f
+"""
 
+DECK = """\
+trip search of the two-rail monitor
+""" + bench.SEARCH_HEAD + """\
+vrail     rail      0         dc {{vrail}}
+vrail2    rail2     0         dc {{0.8 * vrail}}
+vhyst     hyst      0         dc 0
+vreset    rst_n     0         dc {{vdd}}
+ven2      en2       0         dc {{vdd}}
+vreset2   rst2_n    0         dc {{vdd}}
+""" + MONITOR2_DRIVE + """
 * start of each common source, set by the search once it has read the level
 .param uv_common = {{vref + 0.3}}
 .param ov_common = {{vref + 0.3}}

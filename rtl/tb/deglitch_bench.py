@@ -2,16 +2,13 @@
 # deglitch_bench.py    cocotb tests of the deglitch filter
 # ------------------------------------------------------------------------------
 
-import functools
-import json
-import os
 import random
 
-import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 
+from bench_record import bench_test as record_counts
 from deglitch_model import DeglitchModel
 
 PERIOD_NS    = 100
@@ -98,25 +95,8 @@ class Bench:
     async def raise_pgood(self):
         await self.run(INSIDE, ASSERT_AT, last=1, held=0, context="raising pgood")
 
-    def record(self):
-        path = os.environ.get("DEGLITCH_RESULTS")
-        if path:
-            with open(path, "a") as results:
-                results.write(json.dumps({"test": self.name, "failed_checks": self.failed,
-                                          "unknowns": self.unknowns}) + "\n")
 
-
-def bench_test(body):
-    @functools.wraps(body)
-    async def test(dut):
-        bench = Bench(dut, body.__name__)
-        try:
-            await body(bench)
-        finally:
-            bench.record()
-        assert bench.failed == 0, f"{bench.failed} failed checks, {bench.unknowns} unknown"
-
-    return cocotb.test(test)
+bench_test = record_counts(Bench)
 
 
 # ------------------------------------------------------------------------------

@@ -3,14 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import functools
-import json
-import os
 import random
 
-import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.types import Logic
 
+from bench_record import bench_test as record_counts
 from filter2_model import Filter2Model
 
 RESET_CYCLES = 2
@@ -267,25 +265,8 @@ class Bench:
         if self.en2:
             await self.cycle(events=[(60.5, "en2", 0)])
 
-    def record(self):
-        path = os.environ.get("DEGLITCH_RESULTS")
-        if path:
-            with open(path, "a") as results:
-                results.write(json.dumps({"test": self.name, "failed_checks": self.failed,
-                                          "unknowns": self.unknowns}) + "\n")
 
-
-def bench_test(body):
-    @functools.wraps(body)
-    async def test(dut):
-        bench = Bench(dut, body.__name__)
-        try:
-            await body(bench)
-        finally:
-            bench.record()
-        assert bench.failed == 0, f"{bench.failed} failed checks, {bench.unknowns} unknown"
-
-    return cocotb.test(test)
+bench_test = record_counts(Bench)
 
 
 def random_flags(rng):

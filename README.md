@@ -26,6 +26,17 @@ low the comparators stay on the trip nodes, so the first decisions after
 power-up set every flag from the trip points. With hyst low the monitor is
 the specified one, and every locked row is judged in that state.
 
+A second top level, `monitor2`, adds a channel on rail2, a 0.8 V rail from a
+second buck converter, with the window 0.76 V to 0.84 V, the same 2.5% trip
+accuracy and the same hysteresis mode. Channel 2 is built from channel 1's
+cells with its own 133-unit ladder and replica, and shares vref, clk_in,
+vdd and the clock buffer's front end with channel 1. With en2 low its
+comparator clock stops and its ladder's foot opens, so rail2 carries only
+leakage. After en2 rises the filter discards channel 2's first three gated
+decisions before its selects and its own filter leave reset. `monitor`
+stays the specified monitor and every locked row is judged on it;
+`monitor2` is judged by the project's own rows.
+
 ## 1 Block diagram
 
 ```
@@ -44,6 +55,18 @@ the specified one, and every locked row is judged in that state.
  hyst, rst_n, above_ov   --> select --> ov_select
  clk_in --> clock_buffer --> clk, clk_n (comparator pulse), sample (switches),
                              clk_logic (deglitch)
+```
+
+`monitor2` adds channel 2 and a gated clock for each channel:
+
+```
+ rail2 --28u--+-- uv_tap --1u--+-- uv_return --8u--+-- ov_return --1u--+-- ov_tap --95u-- foot(en2) -- vss
+ vref  --28u--+-- uv_ref --1u--+-- (return)  --8u--+-- (return)  --1u--+-- ov_ref --95u-- foot(on)  -- vref
+
+ clk_in --> clock_front --+--> pulse_n, sample --> enable_latch(vdd) + clock_gate --> clk, clk_n, sample (channel 1)
+                          +--> pulse_n, sample --> enable_latch(en2) + clock_gate --> clk2, clk2_n, sample2 (channel 2)
+                          +--> clk_logic
+ filter2: clk2 --> enable sequence --> rst2_n (channel 2's filter and selects) ; pgood, pgood2
 ```
 
 The unit resistor (u) is one res_high_po device of the kit's characterised
@@ -91,6 +114,19 @@ The deglitch filter is rtl/deglitch.sv.
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | pgood (filter) | out | asserted after 8 in-window samples, deasserted after 4 out-of-window samples, 0 in reset |
 
+`monitor2` in analog/monitor2.spice has `monitor`'s pins and the pins below.
+Its filter is rtl/filter2.sv, two instances of the deglitch filter and the
+enable sequence.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rail2 | in | monitored 0.8 V rail, loaded by its 133-unit ladder (about 360 kohm at tt) while en2 = 1 |
+| en2 | in | 1 runs channel 2; 0 stops its clock (clk2 low, clk2_n and sample2 high) and opens its ladder's foot |
+| rst2_n | in (from the filter) | channel 2's reset: low while rst_n or en2 is low and until the fourth gated decision after en2 rises; holds channel 2's selects on the trip nodes |
+| above_uv2, above_ov2 | out | channel 2's flags, as above_uv and above_ov |
+| clk2 | out | channel 2's gated comparator pulse, which the filter counts |
+| pgood2 (filter) | out | channel 2's PGOOD, same counts, 0 while rst2_n is low |
+
 ## 3 Results
 
 The comparator is drawn (layout/comparator.py) and every bench of the
@@ -99,7 +135,7 @@ blocks, the input network with its select and sampling switches among them,
 are simulated from their schematics with estimated wire loads, as signoff's
 notes of the run say. Figures marked extracted below come from that mix.
 Unless named otherwise, the figures are from `signoff run
-signoff/samara_watch.toml` in CI on a clean clone of commit ddad146, with
+signoff/samara_watch.toml` in CI on a clean clone of commit 763fe79, with
 hyst = 0 for every locked row and 20 mismatch samples at each corner for the
 trip rows. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives
 high), fast (ff, 1.98 V, 125 C, passives low). The run ended SIGNOFF PASS.
@@ -109,11 +145,11 @@ stay listed in signoff/pending.
 
 | Figure | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.50% to +1.86% at tt, -1.45% to +1.84% at slow, -1.73% to +2.02% at fast | fast | extracted | met |
-| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.25% to +1.67% at tt, -1.22% to +1.62% at slow, -1.42% to +1.94% at fast | fast | extracted | met |
+| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.51% to +1.86% at tt, -1.46% to +1.85% at slow, -1.73% to +2.01% at fast | fast | extracted | met |
+| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.25% to +1.67% at tt, -1.22% to +1.62% at slow, -1.43% to +1.94% at fast | fast | extracted | met |
 | UV / OV trip error, mean -/+ 3 sigma, 200 samples at slow (`make mismatch-200 MISMATCH_CORNER=slow`, commit f9fbdb6) | -/+2.5% | UV -1.50% to +1.58%, OV -1.44% to +1.51% | slow | extracted | met |
-| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, -0.30 mV at slow, -0.30 mV at fast | slow, fast | extracted | met |
-| OV supply shift, worst edge position | -/+5 mV | -0.30 mV at tt, -0.30 mV at slow, 0.50 mV at fast | fast | extracted | met |
+| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, 0.30 mV at slow, -0.30 mV at fast | slow, fast | extracted | met |
+| OV supply shift, worst edge position | -/+5 mV | -0.10 mV at tt, -0.10 mV at slow, 0.50 mV at fast | fast | extracted | met |
 | UV / OV supply shift, 200 samples at slow (same run) | -/+5 mV | worst -0.30 mV on both sides, none above 0.7 mV (1.69 mV before, commit 9ce1215) | slow | extracted | met |
 | decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.28 ns at slow, 1.92 ns at fast | slow | extracted | met |
 | decision time, stretch | 5 ns | 7.28 ns at slow | slow | extracted | missed (stretch), pending |
@@ -127,11 +163,10 @@ stay listed in signoff/pending.
 | UV / OV reassert latency | 12 cycles | 9.26 / 9.29 at tt; worst 9.36 (OV, slow) | slow | extracted | met |
 | ripple deasserts, 30 mV at 1 MHz | 0 | 0 at tt, slow and fast | | extracted | met |
 | analog current | 12 uA | 10.99 uA | tt | extracted | met |
-| deglitch bench failures, reset unknowns | 0 | 0, 0 | Icarus | RTL | met |
 | kick residue, UV / OV, 1 ns before the tenth decision (own rows) | -/+2 mV | 0.003 / 0.062 mV at tt; worst 0.039 / 0.100 mV | fast | extracted | met |
 | decision gap, UV / OV, first 2 ns of the tenth decision (own rows) | -/+2 mV | 0.003 / 0.058 mV at tt; worst 0.038 / 0.092 mV | fast | extracted | met |
-| UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | -0.00 mV at tt, -0.07 mV at slow, -0.09 mV at fast | fast | model against extracted | met |
-| OV model minus transistor trip point, nominal | -/+2 mV | -0.08 mV at tt, +0.11 mV at slow, +0.03 mV at fast | slow | model against extracted | met |
+| UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | -0.00 mV at tt, -0.07 mV at slow, +0.10 mV at fast | fast | model against extracted | met |
+| OV model minus transistor trip point, nominal | -/+2 mV | -0.08 mV at tt, -0.08 mV at slow, +0.03 mV at fast | tt, slow | model against extracted | met |
 | comparator input-referred noise, estimate from .noise | 300 uV (stretch) | 126 uV at tt, 91 uV at slow, 170 uV at fast | fast | model | met (stretch) |
 | input-network noise at each comparator (kT/C of both held inputs) | | 227 uV at tt, 187 uV at slow, 273 uV at fast | fast | model | reported |
 | vref-pin disturbance, peak to peak (`kick` bench) | | 0.31 mV at tt, 0.05 mV at slow, 0.77 mV at fast | fast | extracted | reported |
@@ -144,10 +179,24 @@ stay listed in signoff/pending.
 | hyst = 1: UV / OV deassert and reassert latency at slow (own rows) | 6 / 12 cycles | UV 5.31 / 9.44, OV 5.36 / 9.49 | slow | extracted | met |
 | hyst = 1: window walk errors at tt (own row) | 0 | 0 | | extracted | met |
 | filter flow: violations (`flow` bench, sky130hd) | 0 | 0 | | flow | met |
-| filter setup / hold slack, slow and fast Liberty, 5% derate, clk_in duty 20% to 70% | >= 0 | setup 8.42 ns (slow), hold 0.22 ns (fast) | | flow | met |
+| filter setup / hold slack, slow and fast Liberty, 5% derate, clk_in duty 20% to 70% | >= 0 | setup 2.80 ns (slow), hold 0.21 ns (fast), two-channel filter | | flow | met |
 | comparator area (comparator.area_um2) | | 606 um2 | | layout | |
 | comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | DRC clean, LVS match, 7.28 ns at slow | slow | extracted | SIGNOFF PASS |
-| CPU time of one trip sample, of the model bench | | trip 117.0 s mean at tt, 112.0 s at slow, 100.3 s at fast; model 236 s at tt, 170 s at slow, 181 s at fast | | extracted | |
+| `monitor2`: channel 2 UV / OV trip error against 0.76 / 0.84 V, nominal sample, both channels running (own rows, joint search `trip2`) | -/+2.5% | -0.010% / -0.009% at tt | | extracted | met |
+| `monitor2`: channel 2 UV / OV supply shift at rail2 (own rows) | -/+4 mV | +0.08 / -0.08 mV at tt | | extracted | met |
+| `monitor2`: channel 1's trip shift with channel 2 running, against en2 = 0, larger side (own row) | -/+0.5 mV | 0.00 mV at tt (within the search's 0.2 mV step) | | extracted | met |
+| `monitor2`: channel 2 UV / OV return threshold against 0.76731 / 0.83125 V (own rows, `returns2`) | -/+2.5% | -0.000% / -0.015% at tt | | extracted | met |
+| `monitor2`: channel 2 UV / OV hysteresis width against 7.308 / 8.750 mV (own rows) | -/+10% | +0.85% / -0.74% at tt | | extracted | met |
+| `monitor2`: channel 2 tap time constant (own row, `taps2`) | 50 ns | 37.6 ns at slow | slow | extracted | met |
+| `monitor2`: current from vdd, rail and rail2, en2 = 0 / en2 = 1 (own rows, `current2`) | 12 / 21 uA | 11.66 / 20.37 uA at tt | | extracted | met |
+| `monitor2` clock cells: channel-2 pulses shorter than 90% of a full one, en2 stepped across both clk_in edges in 50 ps steps (own row, `clock_gate`) | 0 | 0 at tt, slow and fast (404 cycles each) | | schematic | met |
+| `monitor2` clock cells: `monitor`'s clock delay minus channel 1's (own row) | -/+50 ps | 28.6 ps at tt, 9.5 ps at slow, 23.2 ps at fast | tt | schematic | met |
+| `monitor2`: en2 rising to PGOOD2, ten phases, hyst = 1, rail2 at 0.836 / 0.764 V (own row, `enable`) | 13 cycles | 10.51 to 11.41 cycles at slow, both levels | slow | extracted | met |
+| `monitor2`: 40 ns en2 low pulse to PGOOD2 high again (own row) | 13 cycles | 10.96 cycles at slow (the sequence restarts) | slow | extracted | met |
+| `monitor2`: PGOOD or a channel-1 flag out of place while en2 moves (own row) | 0 | 0 at slow | | extracted | met |
+| `monitor2`: wrong PGOOD or PGOOD2 states over both rails' walks and rail2 at 0 V, hyst = 0 (own row, `window2`) | 0 | 0 at tt | | extracted | met |
+| two-channel filter: cocotb benches (deglitch and filter2), failures and reset unknowns | 0 | 0, 0 | | RTL | met |
+| CPU time of one trip sample, of the model bench | | trip 52.9 s mean at tt, 54.6 s at slow, 58.5 s at fast (each step from the running state, design notes 9.1); model 207 s at tt, 222 s at slow, 200 s at fast | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
@@ -196,9 +245,10 @@ row of the specification, and signoff/comparator.toml holds the drawn
 comparator alone with its DRC, LVS and decision-time row. Both end
 SIGNOFF PASS today. Whatever is not met yet, rows and parts not built
 included, is listed with its reason in signoff/pending, and CI prints that
-list. Today it holds the missed stretch decision time, the design's own
-2.0% trip-error budget reached on the CI seed at fast, and the second rail,
-which is not built yet.
+list. Today it holds the missed stretch decision time and the design's own
+2.0% trip-error budget reached on the CI seed at fast. Every part of the
+specification is built; the drawing of the whole two-rail monitor comes
+next.
 
 ## 5 Use
 
@@ -225,26 +275,28 @@ outside CI and are recorded in doc/:
 |---|---|
 | `make layout`, `make layout-plot` | draws build/layout/comparator.gds, and its picture |
 | `make model` | the trip model at tt (`signoff sim`), with the transistor trip search it is compared with |
-| `make flow` | the deglitch filter through the stock OpenROAD flow, timed at slow and fast |
+| `make flow` | the two-channel filter through the stock OpenROAD flow, timed at slow and fast |
 | `make plots` | the datasheet's curves from the last `signoff run` in build/signoff (doc/plots.py), and the layout picture |
 | `make crossings` | decision, taps, kick, current and window at the four crossings of the ranges (doc/crossings.rst) |
 | `make mismatch-200` | the trip bench on 200 mismatch samples at fast (MISMATCH_CORNER=tt or slow for another corner), about 6 CPU hours (doc/design_review.rst, design notes 8.3) |
 | `make -j3 edge-sweep` | the supply-edge positions of the trip search (trip/edge_positions.toml) |
+| `make channel2-record` | channel 2 beyond CI (record/channel2.toml): the joint trip search on 20 samples at fast and on the nominal sample at slow and fast, channel 2's returns at slow and fast and its latencies at slow; writes doc/channel2_record.rst (doc/channel2_record.py) |
 
 ## 6 Files
 
 | Path | Content |
 |---|---|
-| analog/ | leaf blocks, one subcircuit a file, and monitor.spice, which joins them; divider.py types out divider.spice and hold_network.spice (replica ladder and the four comparator inputs); sampler.spice is one comparator input (select pair, sampling switch, hold capacitor) and select.spice the hysteresis select beside each latch |
+| analog/ | leaf blocks, one subcircuit a file; monitor.spice joins them into `monitor` (with `clock_buffer`, the front end and the ungated final stage) and monitor2.spice into `monitor2` (with `clock_tree`, the front end and a latched enable and gated final stage a channel); divider.py types out each channel's ladder (divider.spice, divider2.spice with its foot switch) and replica with the four comparator inputs (hold_network.spice, hold_network2.spice); sampler.spice is one comparator input (select pair, sampling switch, hold capacitor) and select.spice the hysteresis select beside each latch |
 | layout/ | the comparator's layout script and the script of its picture |
-| benches/ | ngspice decks: decision, taps, kick, current, window, ripple |
-| trip/ | trip-point search and supply-shift search (command bench `trip`) |
+| benches/ | ngspice decks: decision, taps, kick, current, window, ripple on `monitor`; taps2, current2, window2, enable and step2 on `monitor2`; clock_gate on the clock cells alone |
+| trip/ | trip-point search and supply-shift search (command bench `trip`), and the joint search of both channels of `monitor2` (joint.py, command bench `trip2`) |
 | model/ | trip model, its block benches and noise estimates (command bench `model`) |
-| flow/ | the filter's OpenROAD flow script, its settings and SDC (command bench `flow`) |
+| flow/ | the two-channel filter's OpenROAD flow script, its settings and SDC (command bench `flow`) |
 | latency/ | PGOOD latency after rail steps, five clock phases (command bench `step`) |
-| hysteresis/ | trip and return thresholds with hysteresis on (command bench `returns`) and power-up with the latches forced (command bench `powerup`) |
-| rtl/ | deglitch filter, its d_cosim wrapper and its cocotb bench |
+| hysteresis/ | trip and return thresholds with hysteresis on (command benches `returns`, and `returns2` for channel 2) and power-up with the latches forced (command bench `powerup`) |
+| rtl/ | deglitch filter, the two-channel filter with channel 2's enable sequence, their d_cosim wrappers and cocotb benches |
+| record/ | configuration of the channel-2 record, outside CI |
 | signoff/ | both configurations, the locked limits and the list of open items |
 | crossings/ | configuration of the crossings, outside CI |
 | tests/ | pytest suite, test cases and planted faults |
-| doc/ | datasheet and its curves (plots.py), design notes, the design review table, the crossings and the layout picture |
+| doc/ | datasheet and its curves (plots.py), design notes, the design review table, the crossings, the channel-2 record and the layout picture |
