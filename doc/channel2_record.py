@@ -99,9 +99,10 @@ def latency_section(top):
 
 def record(top):
     lines = ["Channel 2 record", "================", "",
-             f"Written by doc/channel2_record.py from the runs of ``{COMMAND}`` (comparator extracted, the other",
-             "blocks schematic). Rail2-referred figures are in V or mV of rail2, errors in percent of the",
-             "nominal trip point. Each table is read from the run logs of its bench.", ""]
+             f"Written by doc/channel2_record.py from the runs of ``{COMMAND}``, with the",
+             "comparator extracted and the other blocks schematic. Shifts are in mV at rail2,",
+             "errors in percent of the nominal threshold, and each table is read from the run",
+             "logs of its bench.", ""]
     lines += samples_section(top)
     lines += corner_section(top, "trip2", ("uv2_error_pct", "ov2_error_pct", "uv2_supply_shift_mv",
                                            "ov2_supply_shift_mv", "channel2_effect_mv"),

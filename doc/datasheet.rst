@@ -497,7 +497,17 @@ running (extracted, CI, trip2 and returns2 benches), channel 2 trips at
 8.686 mV (-0.74%). Under the supply wave its trip points move by 0.08 mV
 at rail2, against 4 mV. Channel 1's trip points are the same with channel 2
 running as with en2 = 0, to the search's 0.2 mV step. The tap time constant
-of channel 2 at slow is 37.6 ns, against 50 ns. RECORD_SENTENCE
+of channel 2 at slow is 37.6 ns, against 50 ns.
+
+Beyond CI, ``make channel2-record`` (commit 763fe79, extracted comparator,
+doc/channel2_record.rst) ran the joint search on 20 mismatch samples at
+fast: channel 2's trip error spans -1.50 .. +1.66% (UV) and -1.75 .. +1.68%
+(OV) as mean -/+ 3 sigma, its worst supply shift is 0.28 mV at rail2, and
+channel 1 moves by at most 0.195 mV, one step of the search, when channel 2
+runs. On the nominal sample at slow and fast channel 2's returns lie within
+0.015% of nominal and its widths within 0.85%, and at slow its PGOOD2
+deasserts 5.11 cycles and reasserts 9.11 cycles after 100 ns steps of rail2
+to 0.72 V and 0.88 V and back, against 6 and 12.
 
 9.4 Enable timing
 ------------------

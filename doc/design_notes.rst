@@ -1587,3 +1587,18 @@ same fraction (+0.007% UV and +0.010% OV at tt), which lowers both trip
 points by that much. Its copy in the replica sits at vref with body effect
 and reads up to 417 ohm at slow; it carries no current, so it changes the
 replica's impedance by about a seventh of a unit at the far end.
+
+9.8 CPU
+-------
+
+With the second rail's rows in, CI on a clean clone of commit 763fe79
+(``HOME=$(mktemp -d) CI=true bash .ci/run``, 8 cores, the channel-2 record
+running beside it on three) took 154.3 CPU minutes of user time and 1.9 of
+system time, against 171 on commit ddad146 before the second rail and a
+budget of 180. The trip samples fell from about 110 s to 53 to 59 s, and
+``monitor2`` added its joint trip search (179 s), channel 2's returns
+(375 s), the enable rows at slow (two runs of 27.2 us, about 460 s), the
+window walk (about 190 s), the clock-gate deck (about 100 s a corner, and
+three more under its fault) and the currents and taps. The record itself,
+``make channel2-record JOBS=3``, took 88.6 CPU minutes and 46 minutes of wall
+time beside CI.

@@ -196,6 +196,7 @@ stay listed in signoff/pending.
 | `monitor2`: PGOOD or a channel-1 flag out of place while en2 moves (own row) | 0 | 0 at slow | | extracted | met |
 | `monitor2`: wrong PGOOD or PGOOD2 states over both rails' walks and rail2 at 0 V, hyst = 0 (own row, `window2`) | 0 | 0 at tt | | extracted | met |
 | two-channel filter: cocotb benches (deglitch and filter2), failures and reset unknowns | 0 | 0, 0 | | RTL | met |
+| `monitor2` beyond CI (`make channel2-record`, commit 763fe79, doc/channel2_record.rst): channel 2 trip error on 20 samples at fast; supply shift; channel 1 shift; latencies at slow | 2.5%, 4 mV, 0.5 mV, 6 / 12 cycles | UV2 -1.50% to +1.66%, OV2 -1.75% to +1.68%; 0.28 mV; 0.195 mV; 5.11 / 9.11 cycles | fast, slow | extracted | met |
 | CPU time of one trip sample, of the model bench | | trip 52.9 s mean at tt, 54.6 s at slow, 58.5 s at fast (each step from the running state, design notes 9.1); model 207 s at tt, 222 s at slow, 200 s at fast | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
