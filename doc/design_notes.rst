@@ -1602,3 +1602,9 @@ window walk (about 190 s), the clock-gate deck (about 100 s a corner, and
 three more under its fault) and the currents and taps. The record itself,
 ``make channel2-record JOBS=3``, took 88.6 CPU minutes and 46 minutes of wall
 time beside CI.
+
+The final run, on a clean clone of commit 6efc095 with nothing else of the
+project running, gave the same figures, row for row, in 141.1 CPU minutes
+of user time and 1.6 of system time and 27 min 43 s on 8 cores. A trip
+sample took 47.4 s, 49.0 s and 48.0 s at tt, slow and fast, the joint search
+164 s and channel 2's returns 357 s.

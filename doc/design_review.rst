@@ -889,7 +889,7 @@ design notes 9 gives the runs.
        low, one 40 ns low pulse); the filter2 cocotb bench.
      - met: pgood2 10.51 to 11.41 cycles after en2 at both levels, 10.96
        cycles after the short pulse, no channel-1 upset (CI on a clean
-       clone of commit 763fe79).
+       clone of commit 6efc095).
    * - P7
      - The two-rail current row leaned on a fallback that breaks channel
        1's tap row.
@@ -914,7 +914,8 @@ design notes 9 gives the runs.
        within one step on the CI seed at every corner (design notes 9.1).
      - CI CPU and wall time; one two-channel sample timed on a sketch
        (161.7 s at tt).
-     - met: CPU_FINAL
+     - met: 142.7 CPU minutes and 27 min 43 s on 8 cores, CI on a clean
+       clone of commit 6efc095 (171 CPU minutes on commit ddad146).
    * - R14
      - The slow supply shift was a start-up residue that the search read;
        the first decision after power-up or a long clock pause is inverted

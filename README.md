@@ -135,7 +135,7 @@ blocks, the input network with its select and sampling switches among them,
 are simulated from their schematics with estimated wire loads, as signoff's
 notes of the run say. Figures marked extracted below come from that mix.
 Unless named otherwise, the figures are from `signoff run
-signoff/samara_watch.toml` in CI on a clean clone of commit 763fe79, with
+signoff/samara_watch.toml` in CI on a clean clone of commit 6efc095, with
 hyst = 0 for every locked row and 20 mismatch samples at each corner for the
 trip rows. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives
 high), fast (ff, 1.98 V, 125 C, passives low). The run ended SIGNOFF PASS.
@@ -197,7 +197,7 @@ stay listed in signoff/pending.
 | `monitor2`: wrong PGOOD or PGOOD2 states over both rails' walks and rail2 at 0 V, hyst = 0 (own row, `window2`) | 0 | 0 at tt | | extracted | met |
 | two-channel filter: cocotb benches (deglitch and filter2), failures and reset unknowns | 0 | 0, 0 | | RTL | met |
 | `monitor2` beyond CI (`make channel2-record`, commit 763fe79, doc/channel2_record.rst): channel 2 trip error on 20 samples at fast; supply shift; channel 1 shift; latencies at slow | 2.5%, 4 mV, 0.5 mV, 6 / 12 cycles | UV2 -1.50% to +1.66%, OV2 -1.75% to +1.68%; 0.28 mV; 0.195 mV; 5.11 / 9.11 cycles | fast, slow | extracted | met |
-| CPU time of one trip sample, of the model bench | | trip 52.9 s mean at tt, 54.6 s at slow, 58.5 s at fast (each step from the running state, design notes 9.1); model 207 s at tt, 222 s at slow, 200 s at fast | | extracted | |
+| CPU time of one trip sample, of the model bench | | trip 47.4 s mean at tt, 49.0 s at slow, 48.0 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 164 s at tt; model 185 s at tt, 197 s at slow, 188 s at fast | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
@@ -264,11 +264,13 @@ the SKY130 PDK under $PDK_ROOT):
 | `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run` on both configurations, and prints signoff/pending |
 
 `.ci/run` installs what CI needs and calls `make test`. On a clean clone of
-commit ddad146, with an empty HOME and ../shared beside it, it took 26 min
-58 s on 8 cores and 171 CPU minutes (10177 s user and 86 s system), against
-a budget of 180. Most of it goes to the 60 trip samples (110 s each), the
-model bench (9.8 CPU minutes over its three corners) and the step, window and
-ripple runs. While designing, one bench is run at one corner with
+commit 6efc095, with an empty HOME and ../shared beside it, it took 27 min
+43 s on 8 cores and 142.7 CPU minutes (8465 s user and 98 s system), against
+a budget of 180, so a 2-core machine needs a little over 70 minutes. Most of
+it goes to the 60 trip samples (48 s each), the model bench (9.5 CPU minutes
+over its three corners), the step, window and ripple runs, and `monitor2`'s
+rows (the enable rows at slow, channel 2's returns and the joint trip
+search). While designing, one bench is run at one corner with
 `signoff sim signoff/samara_watch.toml BENCH --corner tt`. Longer runs stay
 outside CI and are recorded in doc/:
 
