@@ -436,7 +436,7 @@ their area off the total.
 same cells: a 133-unit ladder in spans of 28, 1, 8, 1 and 95 units
 (105/133 = 0.6/0.76 and 95/133 = 0.6/0.84), its replica, four sampled
 comparator inputs, two comparators, two latches and two selects. Channel 2's
-unit is 9.5 um long (2.70 kohm at tt) against channel 1's 8.62 um, since its
+unit is 10.5 um long (2.70 kohm at tt) against channel 1's 8.62 um, since its
 taps see a lower resistance. An NMOS foot switch (8 um by 0.15 um, 93 ohm at
 slow, 0.024% of the ladder) opens channel 2's ladder while en2 is low, and an
 identical device, always on, sits at the foot of its replica. Both channels
@@ -512,7 +512,7 @@ to 0.72 V and 0.88 V and back, against 6 and 12.
 9.4 Enable timing
 ------------------
 
-pgood2 asserts 9.5 to 11.4 cycles after en2 rises at slow with hyst = 1,
+pgood2 asserts 10.5 to 11.4 cycles after en2 rises at slow with hyst = 1,
 rail2 at 0.836 V or 0.764 V, for en2 rising at ten phases 10 ns apart after
 1 us low, against 13 (enable bench, extracted). After an en2 low pulse of
 40 ns the sequence restarts and pgood2 is back 10.96 cycles after the
@@ -536,10 +536,13 @@ en2 = 1    20.37 uA      2.23 uA       21 uA
 
 en2 was stepped across both clk_in edges in 50 ps steps, over -2 ns to
 +3 ns around each edge and in both directions, on the clock cells alone
-(clock_gate bench, 404 cycles a corner). No channel-2 pulse came out
+(clock_gate bench, 404 cycles a corner, schematic). Each clock output there
+carries its 10 fF of route and the charge that two comparators or four
+sampling switches take at tt (13 fF, 16 fF and 1.5 fF) in place of the
+devices, which keeps the deck near 100 s of CPU a corner. No channel-2 pulse came out
 shorter than 90% of a full one at any corner, and channel 1's clock in
 ``monitor2`` rises 28.6 ps, 9.5 ps and 23.2 ps later than ``monitor``'s at tt,
-slow and fast, against 50 ps. A full pulse is 9.4 ns at tt, 16.6 ns at slow
+slow and fast, against 50 ps. A full pulse is 10.4 ns at tt, 16.6 ns at slow
 and 7.5 ns at fast.
 
 
