@@ -1608,3 +1608,19 @@ project running, gave the same figures, row for row, in 141.1 CPU minutes
 of user time and 1.6 of system time and 27 min 43 s on 8 cores. A trip
 sample took 47.4 s, 49.0 s and 48.0 s at tt, slow and fast, the joint search
 164 s and channel 2's returns 357 s.
+
+9.9 Whole-cycle levels of the clock cells
+-----------------------------------------
+
+A copy of the clock-gate deck with six offsets instead of 101 and the
+gate's and latch's inner nodes saved (commit 3cf2cf3, schematic, not kept)
+read every node over whole cycles from 20 ns on, en2 moving in each. All of
+them stay within -0.09 V and vdd + 0.05 V at tt, slow and fast, except the
+node between the NOR's two pull-ups (split_a), which reaches vdd + 0.24 V at
+tt, vdd + 0.25 V at slow and vdd + 0.13 V at fast. While the channel is off
+the enable pull-up is off and that node floats, and each fall of pulse_n
+couples it up through the pulse device's gate. It stays below a junction's
+forward drop and no output moves with it. Putting the enable device on the
+output side would hold it at vdd, at the price of the precharge that keeps
+the pulse's start fast; the change is left to the drawing of the clock
+cells, where the same node is extracted.
