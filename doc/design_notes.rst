@@ -1624,3 +1624,43 @@ forward drop and no output moves with it. Putting the enable device on the
 output side would hold it at vdd, at the price of the precharge that keeps
 the pulse's start fast; the change is left to the drawing of the clock
 cells, where the same node is extracted.
+
+9.10 CI CPU on a slower host
+----------------------------
+
+CI on a clean clone of commit 920d8f6 (``HOME=$(mktemp -d) CI=true bash
+.ci/run``, 8 cores, nothing else running) passed with the figures of commit
+6efc095's run (the trip and supply-shift rows at every corner and every
+``monitor2`` row were compared in values.csv), but took 298.9 CPU minutes of
+user time and 2.6 of system time and 49 min 24 s of wall time, against 142.7
+and 27 min 43 s before and a budget of 180. Cause: the host. A trip sample
+(tt, sample 1, ``python3 -m trip`` in a folder of its own) takes 61 s to
+63 s of CPU alone on this host, 65 s to 67 s with two running, 79 s to 91 s
+with eight, and 76 s to 154 s (103 s on average) inside CI, where the ripple,
+step and model runs share the cores; on the host of commit 6efc095's run a
+trip sample at tt took 47.4 s on average inside CI. The joint search took 436 s
+against 164 s, and channel 2's returns 801 s against 357 s. The whole-monitor
+sign-off alone, ``signoff run signoff/samara_watch.toml -j 2`` on a clean
+clone of the same commit, took 210.3 CPU minutes of user time, 1.9 of
+system time and 110 min 53 s of wall time (SIGNOFF PASS), close to what a
+2-core machine of this host's speed would need for that part of CI, and
+also over the budget.
+
+Attempt 1 on the budget: the trip search's transient step is capped at its
+print step, 0.1 ns, and 2464 time points of a 240 ns run take 2.8 s, two
+thirds of it in device evaluation (ngspice ``rusage``). On sample 1 at tt a
+cap of 0.2 ns gave the same quiet trip points to the microvolt and supply
+shifts within one search step (0.1 mV) in 41 s of CPU instead of 63 s, and
+a cap of 0.05 ns gave the same in 131 s; a cap of 0.5 ns moved the UV trip
+point by +6.3 mV and the OV shift to -6.9 mV, and a cap of 1 ns failed the
+search's bracket. The quiet trip points are therefore settled at the 0.1 ns
+step, but a 0.2 ns step lies within a factor of 2.5 of a cliff, and it would
+save about 35 of the 301 minutes on this host; the step stays at 0.1 ns
+(scratch copy, not kept). The KLU solver (``.option klu``) gave no gain, since
+the matrix is small and device evaluation dominates.
+
+The budget stays open in signoff/pending (ci-cpu-budget) with this run's
+figure. What closes it is a cut in transistor-evaluations of the trip
+samples, which are a third of CI, or a host as fast as the earlier one; the
+drawing of the whole two-rail monitor adds extracted parasitics to every run
+and has to be planned against this host's figures.

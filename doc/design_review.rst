@@ -914,8 +914,11 @@ design notes 9 gives the runs.
        within one step on the CI seed at every corner (design notes 9.1).
      - CI CPU and wall time; one two-channel sample timed on a sketch
        (161.7 s at tt).
-     - met: 142.7 CPU minutes and 27 min 43 s on 8 cores, CI on a clean
-       clone of commit 6efc095 (171 CPU minutes on commit ddad146).
+     - met on one host, open on another: 142.7 CPU minutes and 27 min 43 s
+       on 8 cores, CI on a clean clone of commit 6efc095 (171 CPU minutes
+       on commit ddad146); 301.5 CPU minutes and 49 min 24 s for a clean
+       clone of commit 920d8f6 on a slower host, where a trip sample takes
+       61 s alone (design notes 9.10, signoff/pending ci-cpu-budget).
    * - R14
      - The slow supply shift was a start-up residue that the search read;
        the first decision after power-up or a long clock pause is inverted

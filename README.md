@@ -197,7 +197,7 @@ stay listed in signoff/pending.
 | `monitor2`: wrong PGOOD or PGOOD2 states over both rails' walks and rail2 at 0 V, hyst = 0 (own row, `window2`) | 0 | 0 at tt | | extracted | met |
 | two-channel filter: cocotb benches (deglitch and filter2), failures and reset unknowns | 0 | 0, 0 | | RTL | met |
 | `monitor2` beyond CI (`make channel2-record`, commit 763fe79, doc/channel2_record.rst): channel 2 trip error on 20 samples at fast; supply shift; channel 1 shift; latencies at slow | 2.5%, 4 mV, 0.5 mV, 6 / 12 cycles | UV2 -1.50% to +1.66%, OV2 -1.75% to +1.68%; 0.28 mV; 0.195 mV; 5.11 / 9.11 cycles | fast, slow | extracted | met |
-| CPU time of one trip sample, of the model bench | | trip 47.4 s mean at tt, 49.0 s at slow, 48.0 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 164 s at tt; model 185 s at tt, 197 s at slow, 188 s at fast | | extracted | |
+| CPU time of one trip sample, of the model bench | | trip 47.4 s mean at tt, 49.0 s at slow, 48.0 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 164 s at tt; model 185 s at tt, 197 s at slow, 188 s at fast (CI of commit 6efc095); on the slower host of commit 920d8f6's CI, inside CI, trip 103.9 / 103.4 / 102.3 s, joint search 436 s, model 394 / 356 / 361 s, and a trip sample alone 61 s at tt (design notes 9.10) | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
@@ -266,7 +266,12 @@ the SKY130 PDK under $PDK_ROOT):
 `.ci/run` installs what CI needs and calls `make test`. On a clean clone of
 commit 6efc095, with an empty HOME and ../shared beside it, it took 27 min
 43 s on 8 cores and 142.7 CPU minutes (8465 s user and 98 s system), against
-a budget of 180, so a 2-core machine needs a little over 70 minutes. Most of
+a budget of 180, so a 2-core machine needs a little over 70 minutes. On a
+slower host the same tree (a clean clone of commit 920d8f6) took 49 min 24 s
+and 301.5 CPU minutes, over the budget, and the whole-monitor sign-off alone
+with two workers (`signoff run signoff/samara_watch.toml -j 2`) took
+212.2 CPU minutes and 110 min 53 s; the budget is open in
+signoff/pending (design notes 9.10). Most of
 it goes to the 60 trip samples (48 s each), the model bench (9.5 CPU minutes
 over its three corners), the step, window and ripple runs, and `monitor2`'s
 rows (the enable rows at slow, channel 2's returns and the joint trip
