@@ -1629,7 +1629,8 @@ cells, where the same node is extracted.
 ----------------------------
 
 CI on a clean clone of commit 920d8f6 (``HOME=$(mktemp -d) CI=true bash
-.ci/run``, 8 cores, nothing else running) passed with the figures of commit
+.ci/run``, 8 cores, nothing else running, comparator extracted and the other
+cells schematic, as in every CI run) passed with the figures of commit
 6efc095's run (the trip and supply-shift rows at every corner and every
 ``monitor2`` row were compared in values.csv), but took 298.9 CPU minutes of
 user time and 2.6 of system time and 49 min 24 s of wall time, against 142.7
@@ -1648,7 +1649,9 @@ also over the budget.
 
 Attempt 1 on the budget: the trip search's transient step is capped at its
 print step, 0.1 ns, and 2464 time points of a 240 ns run take 2.8 s, two
-thirds of it in device evaluation (ngspice ``rusage``). On sample 1 at tt a
+thirds of it in device evaluation (ngspice ``rusage``). On sample 1 at tt
+(the CI run's cells netlist, comparator extracted, ``python3 -m trip`` in a
+scratch copy of commit 920d8f6 with the step cap read from the environment) a
 cap of 0.2 ns gave the same quiet trip points to the microvolt and supply
 shifts within one search step (0.1 mV) in 41 s of CPU instead of 63 s, and
 a cap of 0.05 ns gave the same in 131 s; a cap of 0.5 ns moved the UV trip
@@ -1660,7 +1663,10 @@ save about 35 of the 301 minutes on this host; the step stays at 0.1 ns
 the matrix is small and device evaluation dominates.
 
 The budget stays open in signoff/pending (ci-cpu-budget) with this run's
-figure. What closes it is a cut in transistor-evaluations of the trip
+figure. CI on a clean clone of commit 7b9040a on the same host took 340.2
+CPU minutes of user time, 3.0 of system time and 56 min 59 s (SIGNOFF PASS
+on both configurations), the host slower again: the specification check took
+2746 s of wall time against 2363 s. What closes it is a cut in transistor-evaluations of the trip
 samples, which are a third of CI, or a host as fast as the earlier one; the
 drawing of the whole two-rail monitor adds extracted parasitics to every run
 and has to be planned against this host's figures.
