@@ -12,10 +12,18 @@ xin_p       first    clk_in   vdd      vdd      sky130_fd_pr__pfet_01v8
 
 * One RC section from the kit's resistor and capacitor times both the pulse
 * and the sampling window. The pulse must outlast a decision at the trip point
-* at ss, -40 C and 1.62 V with low passives (7.6 ns in a 9.8 ns pulse), and the
-* window must close within 20 ns at slow with high passives (18.6 ns).
+* at ss, -40 C and 1.62 V with low passives (7.6 ns in a 10.0 ns pulse), and the
+* window must close within 20 ns at slow with high passives (18.9 ns).
 xrdelay     first    delay_rc vss      sky130_fd_pr__res_high_po w=0.35 l=200
 xcdelay     delay_rc vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* Precharge of the delay node while clk_in is low. Through the resistor alone
+* the node charges with the section's time constant, so after a supply that
+* has just arrived it holds the pulse gates off and the first rising edge
+* gives no pulse. Off while clk_in is high, so the pulse still ends on the
+* resistor's discharge alone.
+xpre_p      delay_rc clk_in   vdd      vdd      sky130_fd_pr__pfet_01v8
++ l=0.15 w=0.84 as=0.2436 ad=0.2436 ps=2.26   pd=2.26   $ 95% of vdd 2 ns after clk_in falls at slow
 
 * comparator pulse, low from the rising clock edge until delay_rc has fallen
 xpulse_na   pulse_n  clk_in   pulse_a  vss      sky130_fd_pr__nfet_01v8

@@ -51,17 +51,18 @@ only while that switch is open.
     C: cap_mim_m3_1, 0.11 pF                 u: res_high_po_1p41, l = 8.62 um, 2.26 kohm at tt
 
 The clock buffer turns each rising edge of clk_in into a comparator pulse
-timed by one RC section of the kit's resistor and MIM capacitor. The
-sampling phase falls 0.2 ns to 0.3 ns ahead of the tails and rises 0.6 ns to
-1.7 ns after the integration nodes have been reset. The table gives the
-timing (extracted, a copy of the kick deck with the buffer's nodes saved,
-design notes 6.1).
+timed by one RC section of the kit's resistor and MIM capacitor, whose node
+is precharged while clk_in is low, so that the first edge after vdd arrives
+gives a pulse too. The sampling phase falls 0.2 ns to 0.3 ns ahead of the
+tails and rises 0.6 ns to 1.7 ns after the integration nodes have been
+reset. The table gives the timing (extracted, a scratch deck with the kick
+deck's sources and the buffer's nodes saved, design notes 10.1).
 
 =============================  =======  =======  =======  ================================
 Figure                         tt       slow     fast     ss, 1.62 V, -40 C, passives low
 =============================  =======  =======  =======  ================================
-comparator pulse               10.0 ns  15.8 ns  7.2 ns   9.8 ns
-switches open                  11.9 ns  18.6 ns  8.6 ns   11.9 ns
+comparator pulse               10.2 ns  16.1 ns  7.4 ns   10.0 ns
+switches open                  12.1 ns  18.9 ns  8.8 ns   12.1 ns
 =============================  =======  =======  =======  ================================
 
 The comparator is drawn (layout/comparator.py) with its input pair in
@@ -245,7 +246,13 @@ decisions after power-up set every flag from the trip points, and a flag
 that starts wrong inside a hysteresis band is corrected. With the rail at
 1.045 V and at 0.955 V and every combination of latch states forced at time
 zero, PGOOD asserts 9.61 cycles after time zero at worst, against 12
-(extracted, powerup bench, rst_n low for two cycles). With hyst = 1 the
+(extracted, powerup bench, rst_n low for two cycles). From a dead supply,
+with vdd ramping from 0 V in 10 ns and arriving 0, 1 or 3 ns before a rising
+clk_in edge, rst_n low over the two rising edges from vdd's arrival and the
+rail inside the OV band, PGOOD asserts in every case, 7.91 cycles after
+rst_n rises (ramp bench, own rows powerup_ramp at slow with high and low
+passives and the rail at 1.045 V, and powerup_ramp_mismatch at tt on four
+mismatch samples with the rail 6 mV below each sample's own OV trip point). With hyst = 1 the
 latencies at slow are 5.31 and 9.44 cycles (UV deassert and
 reassert) and 5.36 and 9.49 cycles (OV), against 6 and 12 (step bench), and the window walk
 at tt gives no wrong PGOOD state (window bench).
@@ -334,11 +341,18 @@ Figure              Value          Basis
 high time, minimum  20 ns          below it the switches close before the comparator's
                                    reset and the kick reaches the ladder (at 10 ns high the
                                    held input returns 124 mV high at slow, against 0.8 mV)
-low time, minimum   30 ns          the RC node recovers within 5% of its pulse width; below
-                                   15 ns the switches close before the reset at slow
+low time, minimum   30 ns          held by the decision row decision_shortest_low at every
+                                   corner; found before the RC node's precharge, when the
+                                   node recovered within 5% of its pulse width and below
+                                   15 ns the switches closed before the reset at slow; the
+                                   node now recovers in about 2 ns at slow (design notes
+                                   10.1), and the minimum was not searched again
 duty at 10 MHz      20% to 70%     from the two minimums
 rst_n after start   two rising     the first decision after power-up or a clock restart
-                    clk_in edges   comes out inverted at slow (design notes 7.3)
+                    clk_in edges   comes out inverted at slow (design notes 7.3); every
+                                   rising edge from vdd's arrival gives a decision, since
+                                   the RC node is precharged while clk_in is low (design
+                                   notes 10.1)
 ==================  =============  ========================================================
 
 With clk_in high for 20 ns the decision at 1 mV takes 7.28 ns at slow, and
@@ -550,16 +564,15 @@ and 7.5 ns at fast.
 =============
 
 Every limit of the specification is met at every corner, and every part of
-it is built. Two items stand in signoff/pending: a stretch row and one of
-the design's own budgets.
+it is built. Two items stand in signoff/pending: a stretch row, below, and
+the project's CI budget of CPU time, which no circuit figure bears on
+(README section 5).
 
 ===========================================  ====================  ========================================
 Row                                          Result                Reason
 ===========================================  ====================  ========================================
 decision time, stretch                       7.28 ns at slow       the comparator is centred on supply
                                                                    rejection, which ranks above it
-trip error budget, 2.0% on the CI seed       +2.01% (UV, fast)     the CI draw's 20 samples sit 0.15% high
-                                                                   on average; the 2.5% limit holds
 ===========================================  ====================  ========================================
 
 The stretch decision time was met at slow (4.68 ns) by the comparator

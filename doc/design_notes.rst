@@ -714,7 +714,8 @@ saved, rail at 0.95 V, which is not kept.
 The table gives the lead of ``sample`` over clk_n (50% points), the pulse
 width of clk, the time that the switches stay open (``sample`` at half
 supply) and the time from the integration nodes' reset (50 mV) to the
-switches closing.
+switches closing, before the delay node's precharge (section 10.1 gives the
+pulse and window after it).
 
 .. list-table::
    :header-rows: 1
@@ -1117,7 +1118,8 @@ to leak down. The filter ignores the flags while rst_n is low, and the
 selects stay on the trip nodes then, so the datasheet asks for rst_n to be
 held low for at least two rising edges of clk_in after power-up or a clock
 restart. Every bench with the filter holds it for two cycles, and the
-power-up row checks the hysteresis case with both latch states forced.
+power-up row checks the hysteresis case with both latch states forced;
+section 10.1 covers a supply that has just arrived.
 
 7.4 The replica check widened by the select switches' leakage
 -------------------------------------------------------------
@@ -1670,3 +1672,100 @@ on both configurations), the host slower again: the specification check took
 samples, which are a third of CI, or a host as fast as the earlier one; the
 drawing of the whole two-rail monitor adds extracted parasitics to every run
 and has to be planned against this host's figures.
+
+10. Power-up from a dead supply
+===============================
+
+10.1 The first rising edge after vdd's arrival gave no pulse
+------------------------------------------------------------
+
+The power-up row (section 7.3) starts from the operating point with vdd
+present, so the clock buffer's delay node is charged before the first edge.
+From a dead supply it is not. A deck with vdd ramping from 0 V in 10 ns,
+clk_in, hyst and rst_n driven from vdd, the rail at 1.045 V (inside the OV
+band) and rst_n low over the two rising clk_in edges from vdd's arrival,
+released 40 ns before the third, kept PGOOD low to the end of the run at
+slow whenever vdd arrived 0 ns before an edge (scratch copy of the
+commit-f60a029 tree, comparator extracted, the rest schematic, not kept).
+The saved waves show the cause. The delay node charges through the
+resistor alone, with the section's time constant (34 ns to reach 95% of
+vdd at slow after each fall of clk_in in normal running), so when vdd has
+just arrived it sits at 0.43 V and holds both NAND gates off: the edge gives
+no comparator pulse and no decision. The next edge is then the first
+decision after power-up, with the input pair's common source at 0.26 V
+against 1.0 V to 1.2 V later, and it comes out inverted (section 7.3): the
+OV flag is set with the rail 5 mV below its trip point. That wrong decision
+is the only one inside the reset, and once rst_n rises the OV select moves
+the comparator to the return node, below the rail, so the flag holds itself.
+With vdd 5 ns ahead of the edge the node has charged, the edge gives a
+pulse, and the right second decision falls inside the reset.
+
+The ``ramp`` bench (hysteresis/ramp.py) now runs this case with vdd arriving
+0, 1 and 3 ns before an edge: at slow with the rail at 1.045 V, with the
+corner's high passives and again with low passives (ss, 1.62 V, -40 C), and
+at tt on four mismatch samples with the rail 6 mV below each sample's own
+quiet OV trip point, which the bench first searches with the trip search's
+deck and steps. Its rows powerup_ramp (slow) and powerup_ramp_mismatch (tt,
+four samples) count the power-ups that end without PGOOD, against none. On
+the tree before the fix (``signoff sim signoff/samara_watch.toml ramp
+--corner slow`` and ``--corner tt``, scratch copy) they read 3 of 6 at slow
+(lead 0 ns with high passives, 0 and 1 ns with low passives) and 2 and 1
+missed cases on samples 3 and 1 at tt.
+
+Attempt 1, which holds: a PMOS from vdd to the delay node with its gate on
+clk_in (analog/clock_front.spice, 0.84 um by 0.15 um) precharges the node
+while clk_in is low. It is off while clk_in is high, so the pulse still ends
+on the resistor's discharge. The node now reaches 95% of vdd about 2 ns
+after clk_in falls at slow (1 ns output steps), and it follows vdd up during
+the ramp, to 1.56 V when vdd arrives 0 ns before the edge; that edge gives a
+pulse of 16.0 ns. Over a scratch sweep at slow of vdd's arrival from 30 ns
+before the start of an edge to 51 ns after it, with the two rising edges
+that start at or after vdd's arrival counted by the reset, PGOOD asserted
+every time, 7.91 cycles after rst_n rose. Where vdd arrives within about
+1 ns after an edge has started, that edge still gives a pulse of 14 ns to
+15 ns, and the next one a full one. Levels over the whole cycle: the delay
+node stays within 0.017 V and vdd + 7.5 mV, the coupling of the PMOS's gate
+as clk_in rises.
+
+The same rows on the fixed tree (scratch copy, same commands) read 0 at
+slow, 0 at tt on the four samples, and 0 at slow on four mismatch samples
+as well. The planted fault tests/faults/delay_node_not_precharged.patch
+removes the PMOS again, and the powerup_ramp row catches it.
+
+The new device draws its own mismatch and moves every later device's draw,
+so the CI samples are a new draw. Sixteen samples at tt with the old draw
+were compared by a scratch variant that puts the same PMOS at the end of the
+monitor's netlist, through a port on the clock front, which keeps every
+other device's draw (``python3 -m hysteresis.ramp`` on the tt header of the
+run before the fix with seeds 1 to 16; the OV trip points of all sixteen
+samples matched the old tree's to the microvolt): the old tree missed on
+samples 1, 3, 11 and 16, the variant on none. On the new draw the trip rows read
+(``signoff sim signoff/samara_watch.toml trip --corner CORNER``, 20 samples,
+scratch copy of the fixed tree) UV -1.31% to +1.25% and OV -1.03% to
++1.27% at tt, UV -1.26% to +1.21% and OV -1.04% to +1.26% at slow, UV
+-1.49% to +1.44% and OV -1.05% to +1.44% at fast, and worst supply shifts
+of 0.15 mV (UV) and 0.10 mV (OV) at tt, -0.15 mV and -0.30 mV at slow, and
+-0.30 mV and +0.30 mV at fast. The design's 2.0% budget of trip error,
+reached at fast on the old draw (UV +2.01%), is met on the new one, and its
+item left signoff/pending; the devices that set the offset are unchanged,
+so the margin itself is the same.
+
+The precharge lengthens the comparator pulse and the sampling window a
+little, since the node now starts each pulse at vdd (it started at 99.5% of
+vdd at tt and 98.7% at slow) and the PMOS turns off only as clk_in rises. A
+scratch deck with the kick deck's sources and the clock nodes saved at
+10 ps steps read, tenth cycle, before and after:
+
+================================  ==================  ==================
+Corner                            pulse               switches open
+================================  ==================  ==================
+tt                                10.00 to 10.18 ns   11.93 to 12.12 ns
+slow                              15.82 to 16.13 ns   18.62 to 18.94 ns
+fast                              7.21 to 7.36 ns     8.62 to 8.78 ns
+ss, 1.62 V, -40 C, passives low   9.81 to 9.95 ns     11.93 to 12.08 ns
+================================  ==================  ==================
+
+The lead of the sampling phase over clk_n did not move (0.19, 0.33 and
+0.16 ns), and the sampling phase rises within 0.02 ns of the same delay
+after the pulse ends as before. The window stays inside the 20 ns that the
+architecture allows at slow.

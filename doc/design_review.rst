@@ -553,8 +553,8 @@ their findings are listed with the run that will cover them.
      - Switches open for half the cycle lengthen the tap lag, so deassert
        reaches 6.3 T.
      - high
-     - The comparator clock is a pulse; the switches stay open 18.6 ns at
-       slow (design notes 6.1).
+     - The comparator clock is a pulse; the switches stay open 18.9 ns at
+       slow (design notes 10.1).
      - own row clocked_tap_lag (``taps`` bench, clock running) at every
        corner; ``step`` bench.
      - met: clocked tap lag 27.9 ns at tt, 38.0 ns at slow, 21.8 ns at fast,
@@ -597,8 +597,8 @@ Building the sampled inputs turned up the cases below (design notes 6).
        trip rail at ss, 1.62 V, -40 C with low passives, where a slower
        decision would leave the latch stale.
      - high
-     - The delay is set at that crossing (9.8 ns pulse) and checked against
-       the 20 ns window at slow (18.6 ns open).
+     - The delay is set at that crossing (10.0 ns pulse) and checked against
+       the 20 ns window at slow (18.9 ns open, design notes 10.1).
      - ``decision`` bench at the crossings; a copy of the kick deck with the
        buffer's nodes saved.
      - met: 7.17 ns decision at ss_cold_passives_low (crossings 4.2).
@@ -762,7 +762,8 @@ fixes below landed with hysteresis on channel 1 (design notes 7 and 8).
 10. Findings of the hysteresis work
 ===================================
 
-Building hysteresis on channel 1 turned up the cases below (design notes 7).
+Building hysteresis on channel 1 turned up the cases below (design notes 7;
+H6 in design notes 10).
 
 .. list-table::
    :header-rows: 1
@@ -818,6 +819,13 @@ Building hysteresis on channel 1 turned up the cases below (design notes 7).
      - None needed: the copies are the same file, and ngspice keeps the first.
      - every bench's cells.spice.
      - noted.
+   * - H6
+     - From a dead supply the first edge gave no pulse; the two-edge reset
+       held one inverted OV decision, which latched.
+     - high
+     - A PMOS precharges the clock's delay node while clk_in is low.
+     - own rows powerup_ramp, powerup_ramp_mismatch.
+     - met: none missed.
 
 11. Mismatch over 200 samples at slow
 =====================================
@@ -940,8 +948,10 @@ design notes 9 gives the runs.
        the same headroom, weighed against the kick on the held nodes, the
        decision time and supply rejection, with ``make mismatch-200`` at
        fast before and after.
-     - ``trip`` bench; signoff/pending row trip-error-budget-ci-seed.
-     - open, carried to the drawing of the whole monitor.
+     - ``trip`` bench at every corner.
+     - met on the CI seed's new draw (design notes 10.1): UV -1.49% to
+       +1.44% at fast. The devices are unchanged, so the margin is too; the
+       pair area stays with the drawing of the whole monitor.
 
 13. Findings of the second-rail work
 ====================================

@@ -27,6 +27,16 @@ START_CHECK = 5e-9              # s, latch states read before the first clock ed
 LATCH_NODES = {"uv": ("above_uv", "xmon.above_uv_n"), "ov": ("above_ov", "xmon.above_ov_n")}
 SAVED = ("pgood",) + tuple(node for pair in LATCH_NODES.values() for node in pair)
 
+# The transient with the saved waves written out, 1 ns step ceiling (design notes 7.2)
+WRITE_RUN = """
+.control
+save {saved}
+tran 0.1n {stop} 0 1n
+wrdata {data} {saved}
+.endc
+.end
+"""
+
 DECK = """\
 powerup bench: PGOOD from time zero with hyst = 1, latch states forced
 .include "{header}"
@@ -41,14 +51,7 @@ vreset    rst_n     0         pwl(0 0 {reset} 0 {reset_end} {{vdd}})
 * The operating point is solved with the latches held here, so each starts
 * in its forced state; uic would also start the ladder and hold capacitors at 0 V.
 .ic {initial}
-
-.control
-save {saved}
-tran 0.1n {stop} 0 1n
-wrdata {data} {saved}
-.endc
-.end
-"""
+""" + WRITE_RUN
 
 
 @dataclasses.dataclass(frozen=True)
@@ -140,22 +143,33 @@ def measure(folder, header, netlist, monitor, image, conditions):
     return lines
 
 
-def main(argv=None):
-    parser = monitor_arguments("python3 -m hysteresis.powerup")
+def bench_main(prog, what, measure_run, argv=None, errors=(BenchError, WaveError)):
+    """Command line of a bench with the filter in the loop: measure_run(args) gives the figure lines.
+
+    The lines are printed with the CPU time of the bench and its ngspice runs;
+    a failure named in errors prints one line and exits 1.
+    """
+    parser = monitor_arguments(prog)
     parser.add_argument("--image", default="build/deglitch_cosim.vvp")
     args = parser.parse_args(argv)
     started = time.process_time()
     try:
         if not args.header or not args.netlist:
             raise BenchError("no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-        lines = measure(args.folder, args.header, args.netlist, args.monitor, args.image, Conditions.from_environment())
-    except (BenchError, WaveError) as failure:
-        print(f"power-up bench failed: {failure}", file=sys.stderr)
+        lines = measure_run(args)
+    except errors as failure:
+        print(f"{what} failed: {failure}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
     print("\n".join(lines + [f"cpu_s = {cpu:.1f}"]))
     return 0
+
+
+def main(argv=None):
+    return bench_main("python3 -m hysteresis.powerup", "power-up bench",
+                      lambda args: measure(args.folder, args.header, args.netlist, args.monitor, args.image,
+                                           Conditions.from_environment()), argv)
 
 
 if __name__ == "__main__":

@@ -86,11 +86,12 @@ and rst_n and above_ov for OV (analog/select.spice), and one select drives
 the tap and the replica side of its comparator.
 
 The clock buffer turns each rising edge of clk_in into a comparator pulse of
-10 ns at tt (7.2 ns at fast, 15.8 ns at slow), timed by one RC section of
-the kit's resistor and MIM capacitor. The sampling phase falls just before
-the pulse and rises once the comparator's reset has finished, so the
-switches stay open 11.9 ns a cycle at tt and 18.6 ns at slow (design notes
-6.1). clk_logic still rises at the falling edge of clk_in. clk_in must stay
+10.2 ns at tt (7.4 ns at fast, 16.1 ns at slow), timed by one RC section of
+the kit's resistor and MIM capacitor, whose node a PMOS precharges while
+clk_in is low, so that the first edge after vdd arrives gives a pulse too.
+The sampling phase falls just before the pulse and rises once the
+comparator's reset has finished, so the switches stay open 12.1 ns a cycle
+at tt and 18.9 ns at slow (design notes 10.1). clk_logic still rises at the falling edge of clk_in. clk_in must stay
 high for at least 20 ns and low for at least 30 ns, a duty of 20% to 70% at
 10 MHz, and rst_n must be held low for at least two rising edges of clk_in
 after power-up or a clock restart, because the first decision after a long
@@ -246,8 +247,8 @@ row of the specification, and signoff/comparator.toml holds the drawn
 comparator alone with its DRC, LVS and decision-time row. Both end
 SIGNOFF PASS today. Whatever is not met yet, rows and parts not built
 included, is listed with its reason in signoff/pending, and CI prints that
-list. Today it holds the missed stretch decision time and the design's own
-2.0% trip-error budget reached on the CI seed at fast. Every part of the
+list. Today it holds the missed stretch decision time and the project's CI
+budget of CPU time, missed on a slower host. Every part of the
 specification is built; the drawing of the whole two-rail monitor comes
 next.
 
@@ -301,7 +302,7 @@ outside CI and are recorded in doc/:
 | model/ | trip model, its block benches and noise estimates (command bench `model`) |
 | flow/ | the two-channel filter's OpenROAD flow script, its settings and SDC (command bench `flow`) |
 | latency/ | PGOOD latency after rail steps, five clock phases (command bench `step`) |
-| hysteresis/ | trip and return thresholds with hysteresis on (command benches `returns`, and `returns2` for channel 2) and power-up with the latches forced (command bench `powerup`) |
+| hysteresis/ | trip and return thresholds with hysteresis on (command benches `returns`, and `returns2` for channel 2), power-up with the latches forced (command bench `powerup`) and from a dead supply (command bench `ramp`) |
 | rtl/ | deglitch filter, the two-channel filter with channel 2's enable sequence, their d_cosim wrappers and cocotb benches |
 | record/ | configuration of the channel-2 record, outside CI |
 | signoff/ | both configurations, the locked limits and the list of open items |
