@@ -110,7 +110,9 @@ clk_logic     out        filter clock, rises at the falling edge of clk_in
 vdd, vss      supply     1.62 V to 1.98 V, shared with switching logic
 hyst          in         static mode pin at vdd levels, 1 turns on hysteresis
 rst_n         in         filter reset, active low, released on clk_logic; while low the
-                         comparators sample the trip nodes
+                         comparators sample the trip nodes; hold it low over two rising
+                         clk_in edges after start and until vref has settled at 0.6 V
+                         (section 5.4)
 pgood         out        filter output, 0 in reset
 ============  =========  ===================================================================
 
@@ -353,6 +355,9 @@ rst_n after start   two rising     the first decision after power-up or a clock 
                                    rising edge from vdd's arrival gives a decision, since
                                    the RC node is precharged while clk_in is low (design
                                    notes 10.1)
+rst_n and vref      low until      rst_n must stay low until vref has settled at 0.6 V: with
+                    vref has       hyst = 1 a flag decided against a low reference holds
+                    settled        itself inside a hysteresis band until the next reset
 ==================  =============  ========================================================
 
 With clk_in high for 20 ns the decision at 1 mV takes 7.28 ns at slow, and

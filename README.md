@@ -91,11 +91,14 @@ the kit's resistor and MIM capacitor, whose node a PMOS precharges while
 clk_in is low, so that the first edge after vdd arrives gives a pulse too.
 The sampling phase falls just before the pulse and rises once the
 comparator's reset has finished, so the switches stay open 12.1 ns a cycle
-at tt and 18.9 ns at slow (design notes 10.1). clk_logic still rises at the falling edge of clk_in. clk_in must stay
-high for at least 20 ns and low for at least 30 ns, a duty of 20% to 70% at
-10 MHz, and rst_n must be held low for at least two rising edges of clk_in
-after power-up or a clock restart, because the first decision after a long
-pause comes out inverted at slow (design notes 7.3).
+at tt and 18.9 ns at slow (design notes 10.1). clk_logic still rises at the
+falling edge of clk_in. clk_in must stay high for at least 20 ns and low for
+at least 30 ns, a duty of 20% to 70% at 10 MHz, and rst_n must be held low
+for at least two rising edges of clk_in after power-up or a clock restart,
+because the first decision after a long pause comes out inverted at slow
+(design notes 7.3). rst_n must also stay low until vref has settled at
+0.6 V: with hyst = 1 a flag decided against a low reference holds itself
+inside a hysteresis band until the next reset.
 
 ## 2 Pins
 
