@@ -80,7 +80,7 @@ it and its source:
 
 Unless named otherwise, the runs are ``signoff run
 signoff/samara_watch.toml`` and ``signoff run signoff/comparator.toml`` of
-CI on a clean clone of commit ddad146, with hyst = 0 and 20 fixed-seed
+CI on a clean clone of commit 41b2942, with hyst = 0 and 20 fixed-seed
 mismatch samples at each corner for the trip rows.
 
 .. image:: comparator_layout.png
@@ -148,17 +148,19 @@ mean and -/+ 3 sigma of the mismatch run with divider mismatch included
 ==========================  ===============  ===============  ===============  =======
 Figure                      tt               slow             fast             Limit
 ==========================  ===============  ===============  ===============  =======
-UV trip error               -1.51 .. +1.86%  -1.46 .. +1.85%  -1.73 .. +2.01%  2.5%
-OV trip error               -1.25 .. +1.67%  -1.22 .. +1.62%  -1.43 .. +1.94%  2.5%
+UV trip error               -1.31 .. +1.25%  -1.26 .. +1.21%  -1.49 .. +1.44%  2.5%
+OV trip error               -1.03 .. +1.27%  -1.04 .. +1.26%  -1.05 .. +1.44%  2.5%
 ==========================  ===============  ===============  ===============  =======
 
-The 20 samples that CI draws sit 0.15% to 0.26% high on average at every
-corner, which is their draw: over 200 samples at slow (``make mismatch-200
-MISMATCH_CORNER=slow``, commit f9fbdb6, extracted) the means are +0.04% and
-+0.03% and the trip error spans -1.50 .. +1.58% (UV) and -1.44 .. +1.51% (OV),
-with sigmas of 0.51% and 0.49%. The UV figure at fast reaches the design's
-own budget of 2.0% on this draw (section 10). A second fixed draw of 20
-samples a corner (``--seed 2``, commit f9fbdb6) stays within -1.76 .. +1.81%.
+The 20 samples that CI draws have means of -0.03% (UV) and +0.11% to
++0.19% (OV) and sigmas of 0.38% to 0.49%, lower than the wider runs give:
+over 200 samples at slow (``make mismatch-200 MISMATCH_CORNER=slow``, commit
+f9fbdb6, extracted, on the netlist before the clock front's precharge of
+design notes 10.1, whose new device gave every sample another draw) the
+means are +0.04% and +0.03% and the trip error spans -1.50 .. +1.58% (UV)
+and -1.44 .. +1.51% (OV), with sigmas of 0.51% and 0.49%. A second fixed
+draw of 20 samples a corner (``--seed 2``, commit f9fbdb6) stays within
+-1.76 .. +1.81%.
 The 200-sample run at fast (UV -1.65 .. +1.66%, OV -1.71 .. +1.66%) was made
 on commit 6ea70b6, before hysteresis, and was not repeated.
 
@@ -173,17 +175,17 @@ term, all at the comparator input.
 ==============================  ==========  ==========  ==========  ========
 Figure                          tt          slow        fast        Limit
 ==============================  ==========  ==========  ==========  ========
-tap ratio, UV                   0.631579    0.631579    0.631579
-tap ratio, OV                   0.571429    0.571429    0.571429
-comparator offset               0.068 mV    0.010 mV    0.147 mV
-kick term, UV                   -0.008 mV   +0.005 mV   -0.025 mV
-kick term, OV                   -0.061 mV   -0.002 mV   -0.079 mV
+tap ratio, UV                   0.631578    0.631577    0.631573
+tap ratio, OV                   0.571428    0.571427    0.571422
+comparator offset               0.068 mV    0.010 mV    0.146 mV
+kick term, UV                   -0.008 mV   +0.005 mV   -0.024 mV
+kick term, OV                   -0.062 mV   -0.002 mV   -0.079 mV
 UV trip, model                  0.95010 V   0.95003 V   0.95020 V
 OV trip, model                  1.05001 V   1.05002 V   1.05013 V
-UV trip, transistors            0.95010 V   0.95010 V   0.95029 V
-OV trip, transistors            1.05010 V   1.04990 V   1.05010 V
-UV trip, model minus trans.     -0.00 mV    -0.07 mV    -0.09 mV    2 mV
-OV trip, model minus trans.     -0.08 mV    +0.11 mV    +0.03 mV    2 mV
+UV trip, transistors            0.95010 V   0.95010 V   0.95010 V
+OV trip, transistors            1.05010 V   1.05010 V   1.05010 V
+UV trip, model minus trans.     -0.00 mV    -0.07 mV    +0.10 mV    2 mV
+OV trip, model minus trans.     -0.08 mV    -0.08 mV    +0.03 mV    2 mV
 ==============================  ==========  ==========  ==========  ========
 
 The transistor trip points come from the same bisection as the trip bench,
@@ -202,8 +204,8 @@ edge position and direction, largest over 20 samples).
 ====================  =========  =========  =========  ======
 Figure                tt         slow       fast       Limit
 ====================  =========  =========  =========  ======
-UV supply shift       0.15 mV    -0.30 mV   -0.30 mV   5 mV
-OV supply shift       -0.30 mV   -0.30 mV   0.50 mV    5 mV
+UV supply shift       0.15 mV    -0.15 mV   -0.30 mV   5 mV
+OV supply shift       0.10 mV    -0.30 mV   0.30 mV    5 mV
 ====================  =========  =========  =========  ======
 
 The shift is read in steps of the search, 0.05 mV to 0.2 mV at the rail.
@@ -217,7 +219,7 @@ to 0.017 mV at the rail at every corner (model bench).
 4.3 Supply current
 ------------------
 
-The analog current from vdd and the rail, divider included, is 10.99 uA at
+The analog current from vdd and the rail, divider included, is 11.03 uA at
 tt and 10 MHz (extracted, current bench), against 12 uA. The divider draws
 3.32 uA of it from the rail.
 
@@ -272,7 +274,7 @@ mode (extracted, decision bench).
 =================  =======  =======  =======  ==================
 Figure             tt       slow     fast     Limit
 =================  =======  =======  =======  ==================
-decision time      2.80 ns  7.28 ns  1.92 ns  10 ns (stretch 5)
+decision time      2.80 ns  7.29 ns  1.92 ns  10 ns (stretch 5)
 =================  =======  =======  =======  ==================
 
 .. image:: decision_time.png
@@ -302,8 +304,8 @@ over 100 ripple cycles at every corner (extracted, ripple bench). With the
 clock held low, so that the switches stay closed, the later held input
 reaches 63% of a rail step from 1.00 V to 1.05 V in 30.9 ns at tt, 39.5 ns at
 slow and 24.8 ns at fast, against 50 ns. With the clock running, the held
-input's error falls each cycle as a time constant of 28.9 ns, 39.3 ns and
-22.6 ns would give (clocked tap lag, taps bench, extracted).
+input's error falls each cycle as a time constant of 28.9 ns, 39.4 ns and
+22.7 ns would give (clocked tap lag, taps bench, extracted).
 
 5.3 Filter timing
 -----------------
@@ -360,8 +362,8 @@ rst_n and vref      low until      rst_n must stay low until vref has settled at
                     settled        itself inside a hysteresis band until the next reset
 ==================  =============  ========================================================
 
-With clk_in high for 20 ns the decision at 1 mV takes 7.28 ns at slow, and
-with it low for 30 ns 7.24 ns (extracted, decision bench, own rows
+With clk_in high for 20 ns the decision at 1 mV takes 7.29 ns at slow, and
+with it low for 30 ns 7.29 ns (extracted, decision bench, own rows
 decision_shortest_high and decision_shortest_low at every corner). The
 filter's constraints take the flags 31 ns to 90 ns after its clock edge,
 which covers the duty range (section 5.3).
@@ -384,7 +386,7 @@ open. Both are estimates (model).
 Figure                                   tt         slow       fast       Limit
 =======================================  =========  =========  =========  ==============
 comparator input-referred noise, rms     126 uV     91 uV      170 uV     300 uV stretch
-upper band edge 1/(2 T)                  209 MHz    76 MHz     328 MHz
+upper band edge 1/(2 T)                  209 MHz    75 MHz     328 MHz
 input network, each comparator, rms      227 uV     187 uV     273 uV
 UV trip spread at the rail, rms          0.41 mV    0.33 mV    0.51 mV
 OV trip spread at the rail, rms          0.45 mV    0.36 mV    0.56 mV
@@ -411,8 +413,8 @@ Figure                           tt       slow     fast
 ===============================  =======  =======  =======
 vref pin, peak to peak           0.31 mV  0.05 mV  0.77 mV
 uv_tap, peak to peak             31 mV    8 mV     69 mV
-held input after reset           +32 mV   +0.8 mV  +92 mV
-held difference after reset      -0.7 uV  -0.2 uV  -3.9 uV
+held input after reset           +32 mV   +0.7 mV  +92 mV
+held difference after reset      -2.1 uV  +0.4 uV  -4.0 uV
 rail source, peak current        3.6 uA   3.2 uA   3.9 uA
 ===============================  =======  =======  =======
 
@@ -547,7 +549,7 @@ table (current2 bench, extracted).
 Mode       Current       rail2 share   Limit
 =========  ============  ============  ==========
 en2 = 0    11.66 uA      0.01 nA       12 uA
-en2 = 1    20.37 uA      2.23 uA       21 uA
+en2 = 1    20.35 uA      2.23 uA       21 uA
 =========  ============  ============  ==========
 
 9.6 Clock gate
@@ -560,9 +562,9 @@ carries its 10 fF of route and the charge that two comparators or four
 sampling switches take at tt (13 fF, 16 fF and 1.5 fF) in place of the
 devices, which keeps the deck near 100 s of CPU a corner. No channel-2 pulse came out
 shorter than 90% of a full one at any corner, and channel 1's clock in
-``monitor2`` rises 28.6 ps, 9.5 ps and 23.2 ps later than ``monitor``'s at tt,
-slow and fast, against 50 ps. A full pulse is 10.4 ns at tt, 16.6 ns at slow
-and 7.5 ns at fast.
+``monitor2`` rises 27.9 ps, 7.1 ps and 23.0 ps later than ``monitor``'s at tt,
+slow and fast, against 50 ps. A full pulse is 10.6 ns at tt, 16.9 ns at slow
+and 7.6 ns at fast.
 
 
 10. Open rows
@@ -576,7 +578,7 @@ the project's CI budget of CPU time, which no circuit figure bears on
 ===========================================  ====================  ========================================
 Row                                          Result                Reason
 ===========================================  ====================  ========================================
-decision time, stretch                       7.28 ns at slow       the comparator is centred on supply
+decision time, stretch                       7.29 ns at slow       the comparator is centred on supply
                                                                    rejection, which ranks above it
 ===========================================  ====================  ========================================
 

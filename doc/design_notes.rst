@@ -1671,7 +1671,11 @@ on both configurations), the host slower again: the specification check took
 2746 s of wall time against 2363 s. What closes it is a cut in transistor-evaluations of the trip
 samples, which are a third of CI, or a host as fast as the earlier one; the
 drawing of the whole two-rail monitor adds extracted parasitics to every run
-and has to be planned against this host's figures.
+and has to be planned against this host's figures. CI on a clean clone of
+commit 41b2942, a later session's host, took 177.5 CPU minutes (10531 s of
+user time and 120 s of system time) and 31 min 18 s on 8 cores, a trip
+sample 53 s on average inside CI: inside the budget by under 2%, so the
+item stays open with both figures.
 
 10. Power-up from a dead supply
 ===============================
@@ -1769,3 +1773,17 @@ The lead of the sampling phase over clk_n did not move (0.19, 0.33 and
 0.16 ns), and the sampling phase rises within 0.02 ns of the same delay
 after the pulse ends as before. The window stays inside the 20 ns that the
 architecture allows at slow.
+
+CI on a clean clone of commit 41b2942 (``HOME=$(mktemp -d) CI=true bash
+.ci/run``, comparator extracted, the other cells schematic) ended SIGNOFF
+PASS on both configurations, with 62 of 62 rows, 7 of 7 faults and 147
+tests passed. Both ramp rows read 0, the trip rows gave the figures of the
+scratch runs above, and the other figures of the README's table that moved
+against commit 6efc095's CI are the kick residue and decision gap (by
+0.001 mV at most), the decision time
+at slow (7.29 ns against 7.28 ns), the clocked tap lag (39.4 ns and 22.7 ns
+at slow and fast against 39.3 ns and 22.6 ns), the analog current (11.03 uA
+against 10.99 uA), ``monitor2``'s enabled current (20.35 uA against
+20.37 uA) and the clock-gate delay match (27.9, 7.1 and 23.0 ps against
+28.6, 9.5 and 23.2 ps); the datasheet and the README give that run's
+figures.

@@ -139,36 +139,35 @@ blocks, the input network with its select and sampling switches among them,
 are simulated from their schematics with estimated wire loads, as signoff's
 notes of the run say. Figures marked extracted below come from that mix.
 Unless named otherwise, the figures are from `signoff run
-signoff/samara_watch.toml` in CI on a clean clone of commit 6efc095, with
+signoff/samara_watch.toml` in CI on a clean clone of commit 41b2942, with
 hyst = 0 for every locked row and 20 mismatch samples at each corner for the
 trip rows. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives
 high), fast (ff, 1.98 V, 125 C, passives low). The run ended SIGNOFF PASS.
-The stretch decision time, which gates nothing, is missed at slow, and the
-design's own 2.0% trip-error budget is reached on the CI seed at fast; both
-stay listed in signoff/pending.
+The stretch decision time, which gates nothing, is missed at slow and stays
+listed in signoff/pending.
 
 | Figure | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.51% to +1.86% at tt, -1.46% to +1.85% at slow, -1.73% to +2.01% at fast | fast | extracted | met |
-| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.25% to +1.67% at tt, -1.22% to +1.62% at slow, -1.43% to +1.94% at fast | fast | extracted | met |
+| UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.31% to +1.25% at tt, -1.26% to +1.21% at slow, -1.49% to +1.44% at fast | fast | extracted | met |
+| OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.03% to +1.27% at tt, -1.04% to +1.26% at slow, -1.05% to +1.44% at fast | fast | extracted | met |
 | UV / OV trip error, mean -/+ 3 sigma, 200 samples at slow (`make mismatch-200 MISMATCH_CORNER=slow`, commit f9fbdb6) | -/+2.5% | UV -1.50% to +1.58%, OV -1.44% to +1.51% | slow | extracted | met |
-| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, 0.30 mV at slow, -0.30 mV at fast | slow, fast | extracted | met |
-| OV supply shift, worst edge position | -/+5 mV | -0.10 mV at tt, -0.10 mV at slow, 0.50 mV at fast | fast | extracted | met |
+| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, -0.15 mV at slow, -0.30 mV at fast | fast | extracted | met |
+| OV supply shift, worst edge position | -/+5 mV | 0.10 mV at tt, -0.30 mV at slow, 0.30 mV at fast | slow, fast | extracted | met |
 | UV / OV supply shift, 200 samples at slow (same run) | -/+5 mV | worst -0.30 mV on both sides, none above 0.7 mV (1.69 mV before, commit 9ce1215) | slow | extracted | met |
-| decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.28 ns at slow, 1.92 ns at fast | slow | extracted | met |
-| decision time, stretch | 5 ns | 7.28 ns at slow | slow | extracted | missed (stretch), pending |
-| decision time with clk_in high 20 ns / low 30 ns (own rows) | 10 ns | 7.28 / 7.24 ns at slow | slow | extracted | met |
+| decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.29 ns at slow, 1.92 ns at fast | slow | extracted | met |
+| decision time, stretch | 5 ns | 7.29 ns at slow | slow | extracted | missed (stretch), pending |
+| decision time with clk_in high 20 ns / low 30 ns (own rows) | 10 ns | 7.29 / 7.29 ns at slow | slow | extracted | met |
 | lowest level of outp, outn and tail over a cycle (own row) | -0.2 V | -0.045 V at tt, -0.048 V at slow, -0.033 V at fast | slow | extracted | met |
 | highest level above vdd, same nodes (own row) | 0.2 V | 0.072 V at tt, 0.056 V at slow, 0.078 V at fast | fast | extracted | met |
 | tap time constant, clock held low (later held input) | 50 ns | 30.9 ns at tt, 39.5 ns at slow, 24.8 ns at fast | slow | extracted | met |
-| clocked tap lag (own row) | 50 ns | 28.9 ns at tt, 39.3 ns at slow, 22.6 ns at fast | slow | extracted | met |
+| clocked tap lag (own row) | 50 ns | 28.9 ns at tt, 39.4 ns at slow, 22.7 ns at fast | slow | extracted | met |
 | window walk errors | 0 | 0 at tt, slow and fast | | extracted | met |
 | UV / OV deassert latency | 6 cycles | 5.26 / 5.29 at tt; worst 5.36 (OV, slow) | slow | extracted | met |
 | UV / OV reassert latency | 12 cycles | 9.26 / 9.29 at tt; worst 9.36 (OV, slow) | slow | extracted | met |
 | ripple deasserts, 30 mV at 1 MHz | 0 | 0 at tt, slow and fast | | extracted | met |
-| analog current | 12 uA | 10.99 uA | tt | extracted | met |
-| kick residue, UV / OV, 1 ns before the tenth decision (own rows) | -/+2 mV | 0.003 / 0.062 mV at tt; worst 0.039 / 0.100 mV | fast | extracted | met |
-| decision gap, UV / OV, first 2 ns of the tenth decision (own rows) | -/+2 mV | 0.003 / 0.058 mV at tt; worst 0.038 / 0.092 mV | fast | extracted | met |
+| analog current | 12 uA | 11.03 uA | tt | extracted | met |
+| kick residue, UV / OV, 1 ns before the tenth decision (own rows) | -/+2 mV | 0.003 / 0.062 mV at tt; worst 0.038 / 0.100 mV | fast | extracted | met |
+| decision gap, UV / OV, first 2 ns of the tenth decision (own rows) | -/+2 mV | 0.003 / 0.059 mV at tt; worst 0.038 / 0.092 mV | fast | extracted | met |
 | UV model minus transistor trip point, nominal (`model` bench) | -/+2 mV | -0.00 mV at tt, -0.07 mV at slow, +0.10 mV at fast | fast | model against extracted | met |
 | OV model minus transistor trip point, nominal | -/+2 mV | -0.08 mV at tt, -0.08 mV at slow, +0.03 mV at fast | tt, slow | model against extracted | met |
 | comparator input-referred noise, estimate from .noise | 300 uV (stretch) | 126 uV at tt, 91 uV at slow, 170 uV at fast | fast | model | met (stretch) |
@@ -180,28 +179,29 @@ stay listed in signoff/pending.
 | hyst = 1: OV return threshold against 1.03636 V (own row) | -/+2.5% | +0.000% at tt, -0.000% at slow, +0.015% at fast | fast | extracted | met |
 | hyst = 1: UV / OV hysteresis width against 11.446 / 13.636 mV (own rows) | -/+10% | UV -0.67% at every corner; OV -0.58% at tt, +0.58% at slow, -0.57% at fast | | extracted | met |
 | hyst = 1: PGOOD after power-up, rail at 1.045 V and 0.955 V, latch states forced (own row, `powerup` bench) | 12 cycles | 9.61 at tt, slow and fast | | extracted | met |
+| hyst = 1: power-ups from a dead supply that end without PGOOD, vdd arriving 0, 1 and 3 ns before a rising clk_in edge, two-edge reset, rail inside the OV band (own rows powerup_ramp and powerup_ramp_mismatch, `ramp` bench) | 0 | 0 at slow with high and with low passives (rail 1.045 V); 0 at tt on 4 mismatch samples (rail 6 mV below each sample's own OV trip); PGOOD 7.91 cycles after rst_n | | extracted | met |
 | hyst = 1: UV / OV deassert and reassert latency at slow (own rows) | 6 / 12 cycles | UV 5.31 / 9.44, OV 5.36 / 9.49 | slow | extracted | met |
 | hyst = 1: window walk errors at tt (own row) | 0 | 0 | | extracted | met |
 | filter flow: violations (`flow` bench, sky130hd) | 0 | 0 | | flow | met |
 | filter setup / hold slack, slow and fast Liberty, 5% derate, clk_in duty 20% to 70% | >= 0 | setup 2.80 ns (slow), hold 0.21 ns (fast), two-channel filter | | flow | met |
 | comparator area (comparator.area_um2) | | 606 um2 | | layout | |
-| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | DRC clean, LVS match, 7.28 ns at slow | slow | extracted | SIGNOFF PASS |
+| comparator DRC, LVS, decision row (`signoff run signoff/comparator.toml`) | 0 errors, match, 10 ns | DRC clean, LVS match, 7.29 ns at slow | slow | extracted | SIGNOFF PASS |
 | `monitor2`: channel 2 UV / OV trip error against 0.76 / 0.84 V, nominal sample, both channels running (own rows, joint search `trip2`) | -/+2.5% | -0.010% / -0.009% at tt | | extracted | met |
 | `monitor2`: channel 2 UV / OV supply shift at rail2 (own rows) | -/+4 mV | +0.08 / -0.08 mV at tt | | extracted | met |
 | `monitor2`: channel 1's trip shift with channel 2 running, against en2 = 0, larger side (own row) | -/+0.5 mV | 0.00 mV at tt (within the search's 0.2 mV step) | | extracted | met |
 | `monitor2`: channel 2 UV / OV return threshold against 0.76731 / 0.83125 V (own rows, `returns2`) | -/+2.5% | -0.000% / -0.015% at tt | | extracted | met |
 | `monitor2`: channel 2 UV / OV hysteresis width against 7.308 / 8.750 mV (own rows) | -/+10% | +0.85% / -0.74% at tt | | extracted | met |
 | `monitor2`: channel 2 tap time constant (own row, `taps2`) | 50 ns | 37.6 ns at slow | slow | extracted | met |
-| `monitor2`: current from vdd, rail and rail2, en2 = 0 / en2 = 1 (own rows, `current2`) | 12 / 21 uA | 11.66 / 20.37 uA at tt | | extracted | met |
+| `monitor2`: current from vdd, rail and rail2, en2 = 0 / en2 = 1 (own rows, `current2`) | 12 / 21 uA | 11.66 / 20.35 uA at tt | | extracted | met |
 | `monitor2` clock cells: channel-2 pulses shorter than 90% of a full one, en2 stepped across both clk_in edges in 50 ps steps (own row, `clock_gate`) | 0 | 0 at tt, slow and fast (404 cycles each) | | schematic | met |
-| `monitor2` clock cells: `monitor`'s clock delay minus channel 1's (own row) | -/+50 ps | 28.6 ps at tt, 9.5 ps at slow, 23.2 ps at fast | tt | schematic | met |
+| `monitor2` clock cells: `monitor`'s clock delay minus channel 1's (own row) | -/+50 ps | 27.9 ps at tt, 7.1 ps at slow, 23.0 ps at fast | tt | schematic | met |
 | `monitor2`: en2 rising to PGOOD2, ten phases, hyst = 1, rail2 at 0.836 / 0.764 V (own row, `enable`) | 13 cycles | 10.51 to 11.41 cycles at slow, both levels | slow | extracted | met |
 | `monitor2`: 40 ns en2 low pulse to PGOOD2 high again (own row) | 13 cycles | 10.96 cycles at slow (the sequence restarts) | slow | extracted | met |
 | `monitor2`: PGOOD or a channel-1 flag out of place while en2 moves (own row) | 0 | 0 at slow | | extracted | met |
 | `monitor2`: wrong PGOOD or PGOOD2 states over both rails' walks and rail2 at 0 V, hyst = 0 (own row, `window2`) | 0 | 0 at tt | | extracted | met |
 | two-channel filter: cocotb benches (deglitch and filter2), failures and reset unknowns | 0 | 0, 0 | | RTL | met |
 | `monitor2` beyond CI (`make channel2-record`, commit 763fe79, doc/channel2_record.rst): channel 2 trip error on 20 samples at fast; supply shift; channel 1 shift; latencies at slow | 2.5%, 4 mV, 0.5 mV, 6 / 12 cycles | UV2 -1.50% to +1.66%, OV2 -1.75% to +1.68%; 0.28 mV; 0.195 mV; 5.11 / 9.11 cycles | fast, slow | extracted | met |
-| CPU time of one trip sample, of the model bench | | trip 47.4 s mean at tt, 49.0 s at slow, 48.0 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 164 s at tt; model 185 s at tt, 197 s at slow, 188 s at fast (CI of commit 6efc095); on the slower host of commit 920d8f6's CI, inside CI, trip 103.9 / 103.4 / 102.3 s, joint search 436 s, model 394 / 356 / 361 s, and a trip sample alone 61 s at tt (design notes 9.10) | | extracted | |
+| CPU time of one trip sample, of the model bench | | trip 56.9 s mean at tt, 55.0 s at slow, 48.5 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 227 s at tt; model 277 s at tt, 278 s at slow, 251 s at fast; ramp bench 42 s at slow and 30 s to 37 s a sample at tt (CI of commit 41b2942); on the slower host of commit 920d8f6's CI, inside CI, trip 103.9 / 103.4 / 102.3 s, joint search 436 s, model 394 / 356 / 361 s, and a trip sample alone 61 s at tt (design notes 9.10) | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
@@ -268,17 +268,20 @@ the SKY130 PDK under $PDK_ROOT):
 | `make test` | installs the Python packages (requirements.txt), runs the pytest suite and then `signoff run` on both configurations, and prints signoff/pending |
 
 `.ci/run` installs what CI needs and calls `make test`. On a clean clone of
-commit 6efc095, with an empty HOME and ../shared beside it, it took 27 min
-43 s on 8 cores and 142.7 CPU minutes (8465 s user and 98 s system), against
-a budget of 180, so a 2-core machine needs a little over 70 minutes. On a
-slower host the same tree (a clean clone of commit 920d8f6) took 49 min 24 s
-and 301.5 CPU minutes, over the budget, and the whole-monitor sign-off alone
-with two workers (`signoff run signoff/samara_watch.toml -j 2`) took
-212.2 CPU minutes and 110 min 53 s; the budget is open in
-signoff/pending (design notes 9.10). Most of
-it goes to the 60 trip samples (48 s each), the model bench (9.5 CPU minutes
-over its three corners), the step, window and ripple runs, and `monitor2`'s
-rows (the enable rows at slow, channel 2's returns and the joint trip
+commit 41b2942, with an empty HOME and ../shared beside it, it took 31 min
+18 s on 8 cores and 177.5 CPU minutes (10531 s user and 120 s system),
+against a budget of 180, so a 2-core machine of this speed needs about 90
+minutes. The figure follows the host: commit 6efc095's tree took 142.7 CPU
+minutes on the host of its run, and on a slower host the same tree (a clean
+clone of commit 920d8f6) took 49 min 24 s and 301.5 CPU minutes, where the
+whole-monitor sign-off alone with two workers (`signoff run
+signoff/samara_watch.toml -j 2`) took 212.2 CPU minutes and 110 min 53 s.
+With under 2% of margin here and a miss on the slower host, the budget
+stays open in signoff/pending (design notes 9.10). Most of it goes to the
+60 trip samples (53 s each on average in the run of commit 41b2942), the
+model bench (13.4 CPU minutes over its three corners), the step, window and
+ripple runs, and `monitor2`'s rows (the enable rows at slow, channel 2's
+returns and the joint trip
 search). While designing, one bench is run at one corner with
 `signoff sim signoff/samara_watch.toml BENCH --corner tt`. Longer runs stay
 outside CI and are recorded in doc/:
