@@ -159,8 +159,8 @@ f9fbdb6, extracted, on the netlist before the clock front's precharge of
 design notes 10.1, whose new device gave every sample another draw) the
 means are +0.04% and +0.03% and the trip error spans -1.50 .. +1.58% (UV)
 and -1.44 .. +1.51% (OV), with sigmas of 0.51% and 0.49%. A second fixed
-draw of 20 samples a corner (``--seed 2``, commit f9fbdb6) stays within
--1.76 .. +1.81%.
+draw of 20 samples a corner (``--seed 2``, design notes 10.2) stays within
+-1.62 .. +1.78%.
 The 200-sample run at fast (UV -1.65 .. +1.66%, OV -1.71 .. +1.66%) was made
 on commit 6ea70b6, before hysteresis, and was not repeated.
 
@@ -198,21 +198,24 @@ inputs are sampled.
 --------------------
 
 A 100 mV square wave with 1 ns edges on vdd, one edge inside each decision,
-shifts each trip point by the amount below (extracted, trip bench, worst
-edge position and direction, largest over 20 samples).
+shifts each trip point by the amount below (extracted, trip bench on the CI
+seed with the edge positions regenerated after the clock front's precharge,
+design notes 10.2, worst edge position and direction, largest over 20
+samples; a sign of -/+ means both signs reach it).
 
-====================  =========  =========  =========  ======
-Figure                tt         slow       fast       Limit
-====================  =========  =========  =========  ======
-UV supply shift       0.15 mV    -0.15 mV   -0.30 mV   5 mV
-OV supply shift       0.10 mV    -0.30 mV   0.30 mV    5 mV
-====================  =========  =========  =========  ======
+====================  ===========  ===========  ===========  ======
+Figure                tt           slow         fast         Limit
+====================  ===========  ===========  ===========  ======
+UV supply shift       -/+0.15 mV   -0.30 mV     -/+0.30 mV   5 mV
+OV supply shift       -/+0.10 mV   -/+0.10 mV   -/+0.30 mV   5 mV
+====================  ===========  ===========  ===========  ======
 
 The shift is read in steps of the search, 0.05 mV to 0.2 mV at the rail.
 Over 200 samples at slow (``make mismatch-200 MISMATCH_CORNER=slow``, commit
 f9fbdb6) no shift exceeds 0.30 mV, against 1.69 mV before the trip search
 read the fourth decision of each step (design notes 8). On a second draw of
-20 samples a corner (``--seed 2``) the worst is 0.50 mV (OV, fast). The
+20 samples a corner (``--seed 2``, design notes 10.2) the worst is -0.50 mV
+(UV, fast). The
 model's supply term, the comparator alone under the same wave, is 0.015 mV
 to 0.017 mV at the rail at every corner (model bench).
 
@@ -254,12 +257,12 @@ zero, PGOOD asserts 9.61 cycles after time zero at worst, against 12
 with vdd ramping from 0 V in 10 ns and arriving 0, 1 or 3 ns before a rising
 clk_in edge, rst_n low over the two rising edges from vdd's arrival and the
 rail inside the OV band, PGOOD asserts in every case, 7.91 cycles after
-rst_n rises (ramp bench, own rows powerup_ramp at slow with high and low
-passives and the rail at 1.045 V, and powerup_ramp_mismatch at tt on four
-mismatch samples with the rail 6 mV below each sample's own OV trip point). With hyst = 1 the
-latencies at slow are 5.31 and 9.44 cycles (UV deassert and
-reassert) and 5.36 and 9.49 cycles (OV), against 6 and 12 (step bench), and the window walk
-at tt gives no wrong PGOOD state (window bench).
+rst_n rises (extracted, ramp bench, own rows powerup_ramp at slow with high
+and low passives and the rail at 1.045 V, and powerup_ramp_mismatch at tt on
+four mismatch samples with the rail 6 mV below each sample's own OV trip
+point). With hyst = 1 the latencies at slow are 5.31 and 9.44 cycles (UV
+deassert and reassert) and 5.36 and 9.49 cycles (OV), against 6 and 12 (step
+bench), and the window walk at tt gives no wrong PGOOD state (window bench).
 
 5. Timing
 =========
@@ -349,8 +352,9 @@ low time, minimum   30 ns          held by the decision row decision_shortest_lo
                                    corner; found before the RC node's precharge, when the
                                    node recovered within 5% of its pulse width and below
                                    15 ns the switches closed before the reset at slow; the
-                                   node now recovers in about 2 ns at slow (design notes
-                                   10.1), and the minimum was not searched again
+                                   node now recovers in about 2 ns at slow (extracted,
+                                   scratch deck, design notes 10.1), and the minimum was
+                                   not searched again
 duty at 10 MHz      20% to 70%     from the two minimums
 rst_n after start   two rising     the first decision after power-up or a clock restart
                     clk_in edges   comes out inverted at slow (design notes 7.3); every

@@ -1722,7 +1722,9 @@ while clk_in is low. It is off while clk_in is high, so the pulse still ends
 on the resistor's discharge. The node now reaches 95% of vdd about 2 ns
 after clk_in falls at slow (1 ns output steps), and it follows vdd up during
 the ramp, to 1.56 V when vdd arrives 0 ns before the edge; that edge gives a
-pulse of 16.0 ns. Over a scratch sweep at slow of vdd's arrival from 30 ns
+pulse of 16.0 ns. Over a scratch sweep at slow (decks of the same sources
+on the cells netlist that signoff wrote, comparator extracted, the rest
+schematic) of vdd's arrival from 30 ns
 before the start of an edge to 51 ns after it, with the two rising edges
 that start at or after vdd's arrival counted by the reset, PGOOD asserted
 every time, 7.91 cycles after rst_n rose. Where vdd arrives within about
@@ -1731,7 +1733,8 @@ every time, 7.91 cycles after rst_n rose. Where vdd arrives within about
 node stays within 0.017 V and vdd + 7.5 mV, the coupling of the PMOS's gate
 as clk_in rises.
 
-The same rows on the fixed tree (scratch copy, same commands) read 0 at
+The same rows on the fixed tree (scratch copy, same commands, comparator
+extracted, the rest schematic) read 0 at
 slow, 0 at tt on the four samples, and 0 at slow on four mismatch samples
 as well. The planted fault tests/faults/delay_node_not_precharged.patch
 removes the PMOS again, and the powerup_ramp row catches it.
@@ -1745,7 +1748,8 @@ run before the fix with seeds 1 to 16; the OV trip points of all sixteen
 samples matched the old tree's to the microvolt): the old tree missed on
 samples 1, 3, 11 and 16, the variant on none. On the new draw the trip rows read
 (``signoff sim signoff/samara_watch.toml trip --corner CORNER``, 20 samples,
-scratch copy of the fixed tree) UV -1.31% to +1.25% and OV -1.03% to
+scratch copy of the fixed tree, comparator extracted) UV -1.31% to +1.25%
+and OV -1.03% to
 +1.27% at tt, UV -1.26% to +1.21% and OV -1.04% to +1.26% at slow, UV
 -1.49% to +1.44% and OV -1.05% to +1.44% at fast, and worst supply shifts
 of 0.15 mV (UV) and 0.10 mV (OV) at tt, -0.15 mV and -0.30 mV at slow, and
@@ -1758,7 +1762,8 @@ The precharge lengthens the comparator pulse and the sampling window a
 little, since the node now starts each pulse at vdd (it started at 99.5% of
 vdd at tt and 98.7% at slow) and the PMOS turns off only as clk_in rises. A
 scratch deck with the kick deck's sources and the clock nodes saved at
-10 ps steps read, tenth cycle, before and after:
+10 ps steps (comparator extracted, the rest schematic) read, tenth cycle,
+before and after:
 
 ================================  ==================  ==================
 Corner                            pulse               switches open
@@ -1786,4 +1791,79 @@ at slow and fast against 39.3 ns and 22.6 ns), the analog current (11.03 uA
 against 10.99 uA), ``monitor2``'s enabled current (20.35 uA against
 20.37 uA) and the clock-gate delay match (27.9, 7.1 and 23.0 ps against
 28.6, 9.5 and 23.2 ps); the datasheet and the README give that run's
-figures.
+figures, except the supply shifts, read again on the edge positions of
+section 10.2.
+
+10.2 Edge positions and a second draw after the precharge
+---------------------------------------------------------
+
+The precharge changes the clock buffer, so the supply-edge positions were
+swept again and both draws read at every corner (comparator extracted, the
+rest schematic, scratch copies not kept: the sweep on the tree of commit
+43d20a2, the reads on the tree of the commit that adds this section).
+``make -j3 edge-sweep`` (fractions 0.1 to 0.9 of the decision, both
+edge directions, 3 samples a corner) moved the worst positions: at tt UV
+rising 0.9 and falling 0.1 and OV 0.1 and 0.1, at slow UV 0.7 and 0.1 and OV
+0.1 and 0.1, at fast UV 0.7 and 0.5 and OV 0.1 and 0.5. No position reached
+more than 0.30 mV on the three samples, so most worst positions are ties at
+one search step, and the file trip/edge_positions.toml now holds the new
+sweep. With it, ``signoff sim signoff/samara_watch.toml trip --corner
+tt,slow,fast`` on the CI seed gave the same trip points as CI of commit
+41b2942 (the quiet search does not use the positions) and worst supply
+shifts of 0.15 mV (UV, either sign) and 0.10 mV (OV) at tt, -0.30 mV (UV)
+and 0.10 mV (OV) at slow, and 0.30 mV on both sides at fast; on the old
+positions they had been 0.15, 0.10, -0.15, -0.30, -0.30 and +0.30 mV. On
+``--seed 2`` (20 samples a corner, new positions) the trip error spans UV
+-1.43 .. +1.56% at tt, -1.41 .. +1.51% at slow and -1.62 .. +1.78% at fast,
+and OV -1.10 .. +1.02%, -1.01 .. +0.97% and -1.38 .. +1.24%; the worst
+supply shifts are 0.15 mV (UV) and -0.30 mV (OV) at tt, -0.30 mV and 0.10 mV
+at slow, and -0.50 mV and 0.30 mV at fast, against 5 mV and inside the
+design's 0.7 mV budget. The same seed on the old positions gave the same
+worst figures. The seed-2 record of commit f9fbdb6 (-1.76 .. +1.81%, 0.50 mV)
+was on the netlist before the precharge.
+
+10.3 Whole-cycle levels after the precharge
+-------------------------------------------
+
+A copy of the ramp deck (vdd arriving 0 ns and 5 ns before an edge, 1.2 us,
+10 ps to 100 ps steps, the cells netlist of the CI run of commit 41b2942,
+comparator extracted, the rest schematic, not kept) saved every node of the
+clock front and its outputs from time zero, through the ramp and the reset,
+over eleven later cycles at tt, slow and fast. Every node stays within
+-0.021 V and vdd + 0.056 V of the ramping supply (clk_logic at slow is the
+highest, clk the lowest). The only node that both its devices leave
+undriven are the NAND stack nodes between the pulse and sampling gates' two
+NMOS, while clk_in is low and the delay node has not yet risen past a
+threshold: 0.45 ns a cycle at slow, 0.23 ns at tt and none at fast, against
+about 30 ns a cycle before the precharge. There they hold the level that the
+clk_in device left, 0.64 V to 0.99 V, inside the rails.
+
+A copy of the enable deck at slow (rail2 at 0.836 V, the same netlist, not
+kept) saved channel 2's clock, its sampling phase, the enable latch's
+outputs, the foot's gate (en2) and the ladder's foot node, rst2_n, and
+channel 1's clock. For en2 rising at all ten phases (both halves of the
+cycle) and falling after each case, and for the 40 ns low pulse, clk2 gives
+169 pulses of 17.09 ns to 17.17 ns and none while en2 is low, and rst2_n
+rises at the start of the fourth gated pulse after en2 rises in every case
+(the sequence restarts after the short pulse). Channel 2's clock and latch
+nodes stay within -0.050 V and vdd + 0.079 V. Two things stand out and are
+not mended here. The foot node is kicked to -0.37 V for about 0.5 ns at
+each fall of en2, through the foot device's gate overlap; the bench drives
+en2 with 10 ps edges (design review N3), and the dip stays short of a
+junction's forward drop. Channel 1's comparator pulse is 16.92 ns wide while
+channel 2 is off and 17.16 ns while it runs, the load of channel 2's gated
+stage on the shared front; channel 1's trip points do not move with it (own
+row channel1_shift_with_channel2, 0.00 mV) and no channel-1 flag or PGOOD
+moves (own row enable_channel1_undisturbed).
+
+10.4 A stand-in monitor with a step-function clock stopped the co-simulation
+----------------------------------------------------------------------------
+
+A first test of the ramp bench's mismatch path ran the whole bench on the
+trip search's stand-in monitor (tests/cases/offset_monitor.spice) with the
+filter in the loop, and ngspice stopped with a time reversal in the Icarus
+shim at the first clk_logic edge after the reset: the stand-in's clock is a
+step function of clk_in, and a rejected step after the filter had taken the
+edge went back in time. The OV search is now tested on its own on the
+stand-in, and the band rail from a given trip point, so the filter loop only
+runs on the hysteresis stand-in, whose clock follows clk_in.

@@ -25,8 +25,8 @@ from pathlib import Path
 from hysteresis.powerup import WRITE_RUN, bench_main
 from latency.bench import FILTER_LOOP, BenchError, run_deck
 from trip.bench import DECK as TRIP_DECK
-from trip.bench import BRACKET, FALLBACK, RESOLUTION, SIDES, Conditions, Monitor, write_deck
-from trip.search import SearchError, bisect_near
+from trip.bench import SIDES, Conditions, Monitor, quiet_trip, write_deck
+from trip.search import SearchError
 from trip.session import Session, SimulationError
 from trip.waves import WaveError, crossing, read_wrdata, value_at
 
@@ -147,10 +147,8 @@ def own_ov_trip(folder, header, netlist, monitor, conditions):
     with open(Path(folder) / "ov_trip.log", "w") as log:
         session = Session(log)
         session.load(deck)
-        search = Monitor(session, conditions)
-        centre = conditions.vref / side.ratio
-        search.settle(centre)
-        return bisect_near(lambda rail: search.decide(side, rail), centre, BRACKET, RESOLUTION, FALLBACK).level
+        _, trip = quiet_trip(Monitor(session, conditions), side)
+        return trip.level
 
 
 def case_rail(seed, search):

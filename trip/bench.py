@@ -280,6 +280,13 @@ def edge_plan(corner, path=edges.POSITIONS, text=""):
     return {side.name: {wave: list(fractions) for wave in ("rising", "falling")} for side in SIDES}
 
 
+def quiet_trip(monitor, side):
+    """(common-source start levels, Trip) of the side on a steady supply, each step from the running state."""
+    centre = monitor.conditions.vref / side.ratio
+    start = monitor.settle(centre)
+    return start, bisect_near(lambda rail: monitor.decide(side, rail), centre, BRACKET, RESOLUTION, FALLBACK)
+
+
 def search_sample(monitor, plan, sweep=False):
     """Quiet trip points, decision timing, and both wave phases for each side.
 
@@ -292,9 +299,7 @@ def search_sample(monitor, plan, sweep=False):
     out(f"wave_low_v = {conditions.wave_low:.4f}")
     out(f"wave_high_v = {conditions.wave_low + WAVE_STEP:.4f}")
     for side in SIDES:
-        centre = conditions.vref / side.ratio
-        start = monitor.settle(centre)
-        quiet = bisect_near(lambda rail: monitor.decide(side, rail), centre, BRACKET, RESOLUTION, FALLBACK)
+        start, quiet = quiet_trip(monitor, side)
         timed = timing_run(monitor.runs, quiet.level, TIMING_OVERDRIVE)
         out(f"{side.name}_common_start_v = {start[side.name]:.4f}")
         out(f"{side.name}_trip_v = {quiet.level:.6f}")

@@ -91,14 +91,14 @@ the kit's resistor and MIM capacitor, whose node a PMOS precharges while
 clk_in is low, so that the first edge after vdd arrives gives a pulse too.
 The sampling phase falls just before the pulse and rises once the
 comparator's reset has finished, so the switches stay open 12.1 ns a cycle
-at tt and 18.9 ns at slow (design notes 10.1). clk_logic still rises at the
-falling edge of clk_in. clk_in must stay high for at least 20 ns and low for
-at least 30 ns, a duty of 20% to 70% at 10 MHz, and rst_n must be held low
-for at least two rising edges of clk_in after power-up or a clock restart,
-because the first decision after a long pause comes out inverted at slow
-(design notes 7.3). rst_n must also stay low until vref has settled at
-0.6 V: with hyst = 1 a flag decided against a low reference holds itself
-inside a hysteresis band until the next reset.
+at tt and 18.9 ns at slow (extracted, scratch deck, design notes 10.1).
+clk_logic still rises at the falling edge of clk_in. clk_in must stay high
+for at least 20 ns and low for at least 30 ns, a duty of 20% to 70% at 10
+MHz, and rst_n must be held low for at least two rising edges of clk_in
+after power-up or a clock restart, because the first decision after a long
+pause comes out inverted at slow (design notes 7.3). rst_n must also stay
+low until vref has settled at 0.6 V: with hyst = 1 a flag decided against a
+low reference holds itself inside a hysteresis band until the next reset.
 
 ## 2 Pins
 
@@ -151,8 +151,8 @@ listed in signoff/pending.
 | UV trip error, mean -/+ 3 sigma | -/+2.5% | -1.31% to +1.25% at tt, -1.26% to +1.21% at slow, -1.49% to +1.44% at fast | fast | extracted | met |
 | OV trip error, mean -/+ 3 sigma | -/+2.5% | -1.03% to +1.27% at tt, -1.04% to +1.26% at slow, -1.05% to +1.44% at fast | fast | extracted | met |
 | UV / OV trip error, mean -/+ 3 sigma, 200 samples at slow (`make mismatch-200 MISMATCH_CORNER=slow`, commit f9fbdb6) | -/+2.5% | UV -1.50% to +1.58%, OV -1.44% to +1.51% | slow | extracted | met |
-| UV supply shift, worst edge position | -/+5 mV | 0.15 mV at tt, -0.15 mV at slow, -0.30 mV at fast | fast | extracted | met |
-| OV supply shift, worst edge position | -/+5 mV | 0.10 mV at tt, -0.30 mV at slow, 0.30 mV at fast | slow, fast | extracted | met |
+| UV supply shift, worst edge position (edge positions of design notes 10.2; trip bench on the CI seed in a scratch copy of the tree with them) | -/+5 mV | 0.15 mV of either sign at tt, -0.30 mV at slow, 0.30 mV of either sign at fast | slow, fast | extracted | met |
+| OV supply shift, worst edge position (same run) | -/+5 mV | 0.10 mV of either sign at tt and slow, 0.30 mV of either sign at fast | fast | extracted | met |
 | UV / OV supply shift, 200 samples at slow (same run) | -/+5 mV | worst -0.30 mV on both sides, none above 0.7 mV (1.69 mV before, commit 9ce1215) | slow | extracted | met |
 | decision time, 1 mV overdrive | 10 ns | 2.80 ns at tt, 7.29 ns at slow, 1.92 ns at fast | slow | extracted | met |
 | decision time, stretch | 5 ns | 7.29 ns at slow | slow | extracted | missed (stretch), pending |
@@ -220,9 +220,9 @@ Supply rejection was checked beyond the CI seed as well. The search reads
 the fourth decision of each step, because the first decision after the
 operating point kicks the ladders far harder than the later ones and a third
 decision still read it at slow (design notes 8). On a second fixed draw
-(`--seed 2`, 20 samples a corner, commit f9fbdb6) the worst supply shift is
-0.15 mV at tt, 0.30 mV at slow and 0.50 mV at fast, and the trip error stays
-within -1.76% to +1.81%. Over 200 samples at slow no shift exceeds 0.30 mV,
+(`--seed 2`, 20 samples a corner, the regenerated edge positions, design
+notes 10.2, extracted) the worst supply shift is 0.30 mV at tt and slow and
+0.50 mV at fast, and the trip error stays within -1.62% to +1.78%. Over 200 samples at slow no shift exceeds 0.30 mV,
 against 1.69 mV on commit 9ce1215 with the third decision read
 (doc/design_review.rst section 11).
 
