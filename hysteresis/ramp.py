@@ -122,7 +122,7 @@ def passive_headers(header, corner_res, corner_cap, folder):
     """The corner's header, plus a copy with its passive sections swapped for each PASSIVES entry.
 
     The kit's passive corners are whole files named res_<corner> and
-    cap_<corner>; a header that names neither section fails.
+    cap_<corner>; a header that lacks either section fails.
     """
     headers = {corner_res: Path(header)}
     if corner_res != corner_cap:
