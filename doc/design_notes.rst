@@ -1674,8 +1674,12 @@ drawing of the whole two-rail monitor adds extracted parasitics to every run
 and has to be planned against this host's figures. CI on a clean clone of
 commit 41b2942, a later session's host, took 177.5 CPU minutes (10531 s of
 user time and 120 s of system time) and 31 min 18 s on 8 cores, a trip
-sample 53 s on average inside CI: inside the budget by under 2%, so the
-item stays open with both figures.
+sample 53 s on average inside CI: inside the budget by under 2%. On the
+edge positions of section 10.2, CI on a clean clone of commit 08613fb took
+189.3 CPU minutes (11229 s user, 127 s system) and 34 min 20 s, its trip
+samples 65.7, 62.5 and 57.1 s on average at tt, slow and fast against
+56.9, 55.0 and 48.5 s, so the budget is missed again and the item stays
+open with these figures.
 
 10. Power-up from a dead supply
 ===============================
@@ -1819,7 +1823,12 @@ and OV -1.10 .. +1.02%, -1.01 .. +0.97% and -1.38 .. +1.24%; the worst
 supply shifts are 0.15 mV (UV) and -0.30 mV (OV) at tt, -0.30 mV and 0.10 mV
 at slow, and -0.50 mV and 0.30 mV at fast, against 5 mV and inside the
 design's 0.7 mV budget. The same seed on the old positions gave the same
-worst figures. The seed-2 record of commit f9fbdb6 (-1.76 .. +1.81%, 0.50 mV)
+worst figures. The new positions cost CPU: in CI of commit 08613fb a trip
+sample took 65.7, 62.5 and 57.1 s on average at tt, slow and fast, against
+56.9, 55.0 and 48.5 s in CI of commit 41b2942 on the old ones, and CI went
+from 177.5 to 189.3 CPU minutes, past the 180-minute budget (section 9.10);
+a later edge in the decision is where the latch regenerates and the solver
+cuts its steps, which is likely, not checked by a separate run. The seed-2 record of commit f9fbdb6 (-1.76 .. +1.81%, 0.50 mV)
 was on the netlist before the precharge.
 
 10.3 Whole-cycle levels after the precharge

@@ -201,7 +201,7 @@ listed in signoff/pending.
 | `monitor2`: wrong PGOOD or PGOOD2 states over both rails' walks and rail2 at 0 V, hyst = 0 (own row, `window2`) | 0 | 0 at tt | | extracted | met |
 | two-channel filter: cocotb benches (deglitch and filter2), failures and reset unknowns | 0 | 0, 0 | | RTL | met |
 | `monitor2` beyond CI (`make channel2-record`, commit 763fe79, doc/channel2_record.rst): channel 2 trip error on 20 samples at fast; supply shift; channel 1 shift; latencies at slow | 2.5%, 4 mV, 0.5 mV, 6 / 12 cycles | UV2 -1.50% to +1.66%, OV2 -1.75% to +1.68%; 0.28 mV; 0.195 mV; 5.11 / 9.11 cycles | fast, slow | extracted | met |
-| CPU time of one trip sample, of the model bench | | trip 56.9 s mean at tt, 55.0 s at slow, 48.5 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 227 s at tt; model 277 s at tt, 278 s at slow, 251 s at fast; ramp bench 42 s at slow and 30 s to 37 s a sample at tt (CI of commit 41b2942); on the slower host of commit 920d8f6's CI, inside CI, trip 103.9 / 103.4 / 102.3 s, joint search 436 s, model 394 / 356 / 361 s, and a trip sample alone 61 s at tt (design notes 9.10) | | extracted | |
+| CPU time of one trip sample, of the model bench | | trip 56.9 s mean at tt, 55.0 s at slow, 48.5 s at fast (each step from the running state, design notes 9.1); joint trip search on `monitor2` 227 s at tt; model 277 s at tt, 278 s at slow, 251 s at fast; ramp bench 42 s at slow and 30 s to 37 s a sample at tt (CI of commit 41b2942); on the slower host of commit 920d8f6's CI, inside CI, trip 103.9 / 103.4 / 102.3 s, joint search 436 s, model 394 / 356 / 361 s, and a trip sample alone 61 s at tt (design notes 9.10); on the edge positions of design notes 10.2, trip 65.7 / 62.5 / 57.1 s (CI of commit 08613fb) | | extracted | |
 
 doc/datasheet.rst gives these figures as a datasheet, corner by corner, with
 the curves of trip error, decision time and PGOOD against the rail, the noise
@@ -251,7 +251,7 @@ comparator alone with its DRC, LVS and decision-time row. Both end
 SIGNOFF PASS today. Whatever is not met yet, rows and parts not built
 included, is listed with its reason in signoff/pending, and CI prints that
 list. Today it holds the missed stretch decision time and the project's CI
-budget of CPU time, missed on a slower host. Every part of the
+budget of CPU time, missed by the last CI run (section 5). Every part of the
 specification is built; the drawing of the whole two-rail monitor comes
 next.
 
@@ -276,8 +276,11 @@ minutes on the host of its run, and on a slower host the same tree (a clean
 clone of commit 920d8f6) took 49 min 24 s and 301.5 CPU minutes, where the
 whole-monitor sign-off alone with two workers (`signoff run
 signoff/samara_watch.toml -j 2`) took 212.2 CPU minutes and 110 min 53 s.
-With under 2% of margin here and a miss on the slower host, the budget
-stays open in signoff/pending (design notes 9.10). Most of it goes to the
+On the edge positions regenerated after the precharge (design notes 10.2)
+the trip samples take longer: CI on a clean clone of commit 08613fb took
+189.3 CPU minutes (11229 s user and 127 s system) and 34 min 20 s, over the
+budget, so it stays open in signoff/pending (design notes 9.10); a 2-core
+machine of this speed would need about 95 minutes. Most of it goes to the
 60 trip samples (53 s each on average in the run of commit 41b2942), the
 model bench (13.4 CPU minutes over its three corners), the step, window and
 ripple runs, and `monitor2`'s rows (the enable rows at slow, channel 2's
